@@ -1,0 +1,45 @@
+* LABHAR chain body: source, match, loads and measures, shared by the chain benches
+* available power from 50 ohm, open-circuit peak sqrt(8 R P)
+.param vrf_pk={sqrt(8*50*1e-3*10**(prf_dbm/10))}
+
+* source and match
+Vrf src_open 0 SIN(0 {vrf_pk} 915e6)
+Rsrc src_open src 50
+XMATCH src RFIN lmatch
+
+* reference, storage, rail and MCU load
+Vref vref_src 0 0.6
+Rref vref_src VREF 10k
+Cstore VSTORE 0 10n
+Crail VRAIL 0 300p
+Bload VRAIL 0 I=10u*tanh(v(VRAIL)/0.05)
+
+* trim held at code 8
+XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
+
+* reset state as reached from below (storage node under the 2.0 V trip)
+.ic v(VSTORE)=1.8 v(xcore.xpor.hold)=1.8 v(NRST)=0
+
+.control
+set num_threads=1
+save v(VSTORE) v(VRAIL) v(NRST) v(xcore.VRECT)
+tran 50p 4u 0 50p
+meas tran vs_mid find v(VSTORE) at=2u
+meas tran vs_end find v(VSTORE) at=4u
+meas tran rail_max max v(VRAIL) from=2u to=4u
+meas tran rail_min min v(VRAIL) from=2u to=4u
+meas tran nrst_avg avg v(NRST) from=2u to=4u
+meas tran vrect_avg avg v(xcore.VRECT) from=2u to=4u
+let store_rise = 1000*(vs_end - vs_mid)
+let rail_err = 100*max(abs(rail_max - 1.2), abs(rail_min - 1.2))/1.2
+let ripple = 1000*(rail_max - rail_min)
+echo "vrect_v = $&vrect_avg"
+echo "nrst_v = $&nrst_avg"
+if nrst_avg > 0.24 and nrst_avg < 0.96
+  echo "NRST sits between 20% and 80% of the rail: the run is void"
+  quit 1
+end
+echo "store_rise_mv = $&store_rise"
+echo "rail_err_pct = $&rail_err"
+echo "ripple_mv = $&ripple"
+.endc

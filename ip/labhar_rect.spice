@@ -1,0 +1,89 @@
+* labhar_rect: four-stage pseudo-Schottky Dickson rectifier with a shunt limiter
+
+.subckt labhar_rect RFIN VRECT VREF VSS
+
+* Each diode is a PMOS with gate, drain and its own n-well on the cathode, so
+* the source-well junction is forward biased in conduction and lowers |Vth|.
+* Diodes W 60u at L 0.13u: minimum L gives the most current at 0.3 to 0.5 V,
+* and 60u holds the conduction drop near 0.45 V at the pulse currents of 80 uA.
+* Coupling 1.5 pF and hold 1 pF give N/(f C) near 3 kohm against 12 kohm of load.
+
+* stage 1
+XCC1 RFIN a1 cap_cmim w=32u l=32u
+XD1 a1 a1 VSS a1 sg13_lv_pmos w=60u l=0.13u ng=12
+XD2 o1 o1 a1 o1 sg13_lv_pmos w=60u l=0.13u ng=12
+XCH1 o1 VSS cap_cmim w=26u l=26u
+
+* stage 2
+XCC2 RFIN a2 cap_cmim w=32u l=32u
+XD3 a2 a2 o1 a2 sg13_lv_pmos w=60u l=0.13u ng=12
+XD4 o2 o2 a2 o2 sg13_lv_pmos w=60u l=0.13u ng=12
+XCH2 o2 VSS cap_cmim w=26u l=26u
+
+* stage 3
+XCC3 RFIN a3 cap_cmim w=32u l=32u
+XD5 a3 a3 o2 a3 sg13_lv_pmos w=60u l=0.13u ng=12
+XD6 o3 o3 a3 o3 sg13_lv_pmos w=60u l=0.13u ng=12
+XCH3 o3 VSS cap_cmim w=26u l=26u
+
+* stage 4
+XCC4 RFIN a4 cap_cmim w=32u l=32u
+XD7 a4 a4 o3 a4 sg13_lv_pmos w=60u l=0.13u ng=12
+XD8 VRECT VRECT a4 VRECT sg13_lv_pmos w=60u l=0.13u ng=12
+* 20 pF reservoir, so the pump's clock-rate draw moves VRECT by tens of mV
+XCH4 VRECT VSS cap_cmim w=115u l=115u
+
+* wire, n-well and bottom-plate loads
+XCWR RFIN VSS cparasitic c=60f
+XCWA1 a1 VSS cparasitic c=30f
+XCWA2 a2 VSS cparasitic c=30f
+XCWA3 a3 VSS cparasitic c=30f
+XCWA4 a4 VSS cparasitic c=30f
+XCWO1 o1 VSS cparasitic c=25f
+XCWO2 o2 VSS cparasitic c=25f
+XCWO3 o3 VSS cparasitic c=25f
+XCWV VRECT VSS cparasitic c=40f
+
+* sense divider, tap at 8/14 so that 1.05 V gives VREF
+XRT1 VRECT t1 VSS rhigh w=0.5u l=50u b=0
+XRT2 t1 t2 VSS rhigh w=0.5u l=50u b=0
+XRT3 t2 t3 VSS rhigh w=0.5u l=50u b=0
+XRT4 t3 t4 VSS rhigh w=0.5u l=50u b=0
+XRT5 t4 t5 VSS rhigh w=0.5u l=50u b=0
+XRT6 t5 tap VSS rhigh w=0.5u l=50u b=0
+XRB1 tap b1 VSS rhigh w=0.5u l=50u b=0
+XRB2 b1 b2 VSS rhigh w=0.5u l=50u b=0
+XRB3 b2 b3 VSS rhigh w=0.5u l=50u b=0
+XRB4 b3 b4 VSS rhigh w=0.5u l=50u b=0
+XRB5 b4 b5 VSS rhigh w=0.5u l=50u b=0
+XRB6 b5 b6 VSS rhigh w=0.5u l=50u b=0
+XRB7 b6 b7 VSS rhigh w=0.5u l=50u b=0
+XRB8 b7 VSS VSS rhigh w=0.5u l=50u b=0
+XCWT tap VSS cparasitic c=5f
+
+* amplifier bias from VRECT, about 1 uA at the clamp
+XRS1 VRECT s1 VSS rhigh w=0.5u l=50u b=0
+XRS2 s1 s2 VSS rhigh w=0.5u l=50u b=0
+XRS3 s2 s3 VSS rhigh w=0.5u l=50u b=0
+XRS4 s3 nbias VSS rhigh w=0.5u l=50u b=0
+* L 2u for a stable mirror ratio at 1 uA
+XMB nbias nbias VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMT tail nbias VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+
+* error amplifier, tap against VREF
+* gm/ID near 20 at 0.5 uA, L 2u for offset
+XM1 d1 tap tail VSS sg13_lv_nmos w=1.5u l=2u ng=1
+XM2 gate VREF tail VSS sg13_lv_nmos w=1.5u l=2u ng=1
+* VSG near 0.5 V at 0.5 uA, leaves the pair 0.2 V at ss_cold
+XM3 d1 d1 VRECT VRECT sg13_lv_pmos w=2u l=2u ng=1
+XM4 gate d1 VRECT VRECT sg13_lv_pmos w=2u l=2u ng=1
+
+* shunt
+* Thick oxide so that the amplifier's 0.3 V output floor at ff_hot keeps it
+* off. 60u sinks 500 uA at 0.95 V of gate drive at ss_cold.
+XMS VRECT gate VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
+* Miller capacitor, splits the loop poles and lifts the gate on a VRECT jump
+XCM VRECT gate cap_cmim w=16u l=16u
+XCWG gate VSS cparasitic c=5f
+
+.ends labhar_rect
