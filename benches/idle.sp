@@ -19,7 +19,6 @@ Crail VRAIL 0 300p
 * trim held at code 8
 XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 
-.ic v(VRAIL)=1.2
 
 .control
 set num_threads=1
@@ -28,19 +27,21 @@ tran 1n 6u
 meas tran i_after avg i(Vstore) from=5u to=6u
 meas tran nrst_after avg v(NRST) from=5u to=6u
 meas tran vrect_after avg v(xcore.VRECT) from=5u to=6u
+let p_after = -2.5*i_after*1e6
+
+* the second run keeps the first run's figures in plot tran1
 alterparam rf_on=0
 reset
 tran 1n 6u
 meas tran i_never avg i(Vstore) from=5u to=6u
 meas tran nrst_never avg v(NRST) from=5u to=6u
-let p_after = -2.5*i_after*1e6
 let p_never = -2.5*i_never*1e6
-let p_worst = max(p_after, p_never)
-echo "vrect_after_v = $&vrect_after"
-echo "p_after_uw = $&p_after"
+let p_worst = max(tran1.p_after, p_never)
+echo "vrect_after_v = $&tran1.vrect_after"
+echo "p_after_uw = $&tran1.p_after"
 echo "p_never_uw = $&p_never"
-echo "nrst_v = $&nrst_after"
-if nrst_after > 0.24 and nrst_after < 0.96
+echo "nrst_v = $&tran1.nrst_after"
+if tran1.nrst_after > 0.24 and tran1.nrst_after < 0.96
   echo "NRST sits between 20% and 80% of the rail: the run is void"
   quit 1
 end

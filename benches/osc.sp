@@ -1,6 +1,8 @@
 osc bench: ring oscillator start-up with the charge pump as its load
 
-.param rout_rect=3k
+* the limiter holds VRECT at its clamp with under 40 ohm of output resistance
+* (shunt sweep, ff_hot worst), so 100 ohm stands for the rectifier
+.param rout_rect=100
 .param t_ramp=200n
 .param t_count=2u
 

@@ -1,6 +1,8 @@
 pump bench: charge pump driven by the ring oscillator from the rectified supply
 
-.param rout_rect=3k
+* the limiter holds VRECT at its clamp with under 40 ohm of output resistance
+* (shunt sweep, ff_hot worst), so 100 ohm stands for the rectifier
+.param rout_rect=100
 .param t_ramp=100n
 .csparam vrect_level={vrect}
 

@@ -96,7 +96,7 @@ Corner   VRECT (V)     Largest diode (V)   CPU (s)
 =======  ============  ==================  ========
 ss_cold  1.061         0.944               180
 tt       1.055         0.921               166
-ff_hot   FFHOT_V       FFHOT_D             FFHOT_T
+ff_hot   1.046         0.844               139
 =======  ============  ==================  ========
 
 At tt and ff_hot VRECT overshoots to about 1.13 V for a few hundred

@@ -1,0 +1,20 @@
+Charge bench ramp too fast for the LDO and the reset comparator
+================================================================
+
+The first charge bench charged a 100 pF storage node. With the pump fed at
+1.0 V through 100 ohm it reached 2.1 V in 4.1 us at tt, a ramp of about
+0.5 V/us, and the reset had not released by then. The LDO's pass gate slews at
+about 9 mV/us, so the rail followed the storage node up to 1.34 V. With
+470 pF the ramp is about 0.2 V/us at tt, the reset releases at 8.8 us, and the
+rail still peaks near 1.8 V, above the thin-oxide rating. The real storage
+node is 10 nF and ramps near 5 mV/us, which the LDO follows, but a run that
+long does not fit a bench. The rail peak is printed as rail_peak_v and is
+not a row.
+
+The same run stopped with 'timestep too small' in the stage-1 isolation
+well of the pump at 12.3 us, when the storage node neared the enable
+threshold (VSTORE near VRECT / 0.353) and the enable comparator, which has no
+hysteresis, switched the ring on and off. Two earlier runs stopped in the same
+way at the same point. The bench now ends once the reset has released and
+the storage node is past 2.1 V. Hysteresis in the enable comparator is the
+fix in the circuit, and it is not made yet.
