@@ -29,8 +29,11 @@ schematic runs named in the README's results table.
      - One limiter stack cannot clamp at 1.1 V at ss_cold and still feed the
        pump at ff_hot.
      - serious
-     - See the limiter record in doc/attempts. The stack was swept at DC at
-       both corners before the rectifier was sized.
+     - The stacks were swept at DC at ss_cold and ff_hot before the
+       rectifier was sized (Rectifier limiter, Plain stack sweep). No stack
+       fits both loads, so the limiter is a controlled shunt that compares
+       0.571 x VRECT with VREF, supplied from VRECT alone, and clamps at 1.05
+       to 1.06 V.
      - frontend bench, rows clamp and diode_stress; ``make limiter``
    * - R3
      - A cascode gate near 1 V leaves the LDO's thin-oxide pair in triode,
@@ -92,5 +95,9 @@ schematic runs named in the README's results table.
      - Two limiter devices spread by about 0.30 V between ss_cold and ff_hot,
        and a fallback that compares VRECT/2 with VREF clamps only at 1.2 V.
      - serious
-     - See the limiter record in doc/attempts.
-     - frontend bench (clamp), pump bench (storage_max at vrect 1.1 V)
+     - The spread does not hold as stated. At 100 uA a stack of two moves
+       28 mV between ss_cold and ff_hot, but its slope with current rules it
+       out, and the controlled shunt of R2 compares 0.571 x VRECT with VREF,
+       as the case suggests (Rectifier limiter, Controlled shunt).
+     - frontend bench (clamp, 1.061 V worst), pump bench (storage_max at
+       vrect 1.1 V, 3.289 V worst)

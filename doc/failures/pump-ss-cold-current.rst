@@ -15,7 +15,9 @@ draws three times its output current, so the 3 kohm source looks like
 0.70 V the open-circuit output is only about 2.1 V, which leaves 0.3 V
 across roughly 43 kohm.
 
-No fix is in place. A stiffer rectified supply fixes it: with the limiter
-holding VRECT at 0.8 V the same pump would give about 20 uA. The bench
-value of the rectifier's output resistance must be replaced by the
-rectifier's own figure before this row is judged.
+The rectifier's own figures settled it. Its limiter holds VRECT at the
+clamp with under 40 ohm of output resistance (shunt sweep, ff_hot worst),
+and at -3 dBm it can supply about 70 uA at the clamp at ss_cold (Thevenin
+fit, 3.90 V behind 40.8 kohm). The pump and osc benches now feed the pump
+through 100 ohm, and the pump bench at ss_cold then gave iout_ua = 20.5
+against the 13.5 uA row (signoff sim, pump, ss_cold, schematic).

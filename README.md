@@ -28,7 +28,66 @@ decks, except the trim bench, which runs the Python trim routine in
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no block is drawn yet) and come
+from one whole `signoff run signoff/labhar.toml` of this revision on 8 cores,
+which took 19 minutes of wall time and 110 CPU minutes. The worst corner is
+given, with the typical figure beside it. Mismatch rows ran 30 fixed-seed
+samples at tt.
+
+| Row | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| harvest_typ, harvest (storage rise, last 2 us) | at least 0 mV | 1.86 mV | 0.88 mV (ff_hot) |
+| rail_typ, rail_hold (rail error) | at most 3 % | 0.16 % | 0.16 % (tt) |
+| ripple | at most 15 mV | 1.43 mV | 1.43 mV (tt) |
+| rail_trim | at most 3 % | 0.015 % | 0.018 % (ss_cold) |
+| rail_trim_mc | at most 3 % | | 0.23 % (tt, sample 19) |
+| droop | at most 150 mV | 67.0 mV | 67.0 mV (tt) |
+| pm_light | at least 45 deg | 66.5 deg | 54.8 deg (ff_hot) |
+| pm_heavy | at least 45 deg | 86.1 deg | 82.4 deg (ff_hot) |
+| reset_rise | 1.92 to 2.08 V | 2.011 V | 2.017 V (ss_cold) |
+| reset_fall | 1.62 to 1.78 V | 1.689 V | 1.685 V (ss_cold) |
+| reset_rise_mc | 1.92 to 2.08 V | | 1.992 to 2.047 V (tt) |
+| reset_fall_mc | 1.62 to 1.78 V | | 1.672 to 1.718 V (tt) |
+| reset_hold | at most 0.3 V | 0.26 mV | 0.36 mV (ss_cold) |
+| idle_power | at most 20 uW | 7.41 uW | tt only |
+| clamp | at most 1.1 V | 1.055 V | 1.061 V (ss_cold) |
+| diode_stress | at most 1.32 V | 0.921 V | 0.944 V (ss_cold) |
+| storage_max (vrect 1.1 V) | at most 3.3 V | 3.270 V | 3.289 V (ss_cold) |
+| ldo_startup | at most 3 % | 0.015 % | 0.022 % (ss_cold) |
+| osc_startup | at least 5 cycles | 53 | 20 (ss_cold) |
+| regulate_m6dbm (stretch) | at most 3 % | 0.12 % | 0.15 % (ff_hot) |
+| pump_iout (project) | at least 13.5 uA | 146 uA | 20.5 uA (ss_cold) |
+| charge_from_zero (project) | at least 2.08 V | 2.100 V | 2.100 V (ss_cold) |
+| charge_release (project) | at most 100 us | 8.8 us | 56.7 us (ss_cold) |
+| ota_pair_vds (project) | at least 0.1 V | 0.216 V | 0.136 V (ss_cold) |
+| model_agree, logic_bench, flow rows | | not built | pending |
+
+The planted fault (the LDO's Miller capacitor sized at the typical corner)
+was caught by pm_light in the same run, at 40.7 deg at ff_hot.
+
+Some of these figures need a reading beside them.
+- The harvest margin is thin. In the chain at tt the pump pulls VRECT down to
+  about 0.70 V, because the rectifier converts only about 21% of the -3 dBm
+  input at the clamp, and the storage node gains about 9 uA net.
+- The stretch row holds at -6 dBm only over the 4 us run. The storage node
+  falls there (store_rise_mv = -1.05 at tt), so the rail would not hold for
+  long.
+- The pump and osc benches feed the pump through 100 ohm, the limiter's
+  clamped output resistance with margin. The charge bench uses a 470 pF
+  storage node and ends at reset release, and the rail overshoots to about
+  1.8 V there because the storage node ramps far faster than the 10 nF node
+  of the product.
+- signoff notes that the por, frontend and charge benches reached their
+  operating point only through ngspice's transient fallback. These benches
+  start from 0 V or wait for the rectifier to settle, and frontend voids its
+  run unless VRECT moves less than 10 mV between its last two windows.
+- The chain bench took 10 minutes of CPU at tt on one thread (signoff sim,
+  chain, tt), against the 15 minutes estimated in the plan. It sets
+  `minutes = 30`.
+
+The open items are in `signoff/pending`, which CI prints before the run.
+Each design failure met on the way has a note in `doc/failures/`, and the
+limiter's sweep and choice are recorded in `doc/attempts/rect-limiter.rst`.
 
 ## Setting up
 
