@@ -85,6 +85,9 @@ Some of these figures need a reading beside them.
   chain, tt), against the 15 minutes estimated in the plan. It sets
   `minutes = 30`.
 
+`.ci/run` on a clean clone with an empty HOME took 1078 s of wall time on
+8 cores (18 minutes, 108 CPU minutes), with the same figures as above.
+
 The open items are in `signoff/pending`, which CI prints before the run.
 Each design failure met on the way has a note in `doc/failures/`, and the
 limiter's sweep and choice are recorded in `doc/attempts/rect-limiter.rst`.
