@@ -35,7 +35,7 @@ save v(VSTORE) v(NRST) v(VRAIL) v(VRECT) v(done)
 
 * the run ends once the reset has released and the storage node is past 2.1 V
 stop when v(done) > 0.5
-tran 1n 100u 0 2n
+tran 1n 100u 0 1n
 let t_end = time[length(time) - 1]
 let vstore_peak = vecmax(v(VSTORE))
 let rail_peak = vecmax(v(VRAIL))

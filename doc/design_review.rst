@@ -40,7 +40,7 @@ schematic runs named in the README's results table.
        so offset grows past the trim range.
      - serious
      - VCASC comes from a replica in labhar_bias (1.35 V at tt, 1.25 V at
-       ss_cold, 1.57 V at ff_hot).
+       ss_cold, 1.57 V at ff_hot, schematic operating points of the bias).
      - loop bench, project row ota_pair_vds (at least 0.1 V); rail_trim_mc
    * - R4
      - With 5 pF of Miller capacitance the loop has 38 degrees of margin at
@@ -54,7 +54,8 @@ schematic runs named in the README's results table.
      - serious
      - An enable comparator in labhar_osc stops the ring unless VRECT is
        above about 0.353 x VSTORE, with the clocks parked so the pump is
-       static.
+       static. A switched divider unit gives it about 35 mV of hysteresis
+       (tt), so the ring does not chatter at the threshold.
      - idle bench removes the RF after 2 us and reports the larger of that
        state and the state with no RF ever (row idle_power)
    * - R6

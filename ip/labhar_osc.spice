@@ -35,7 +35,15 @@ XRS17 st16 VSS VSS rhigh w=0.5u l=110u b=0
 * supply divider, tap at 1/2
 * The taps differ by a factor of 0.353, so the ring runs while VRECT exceeds
 * 0.353 VSTORE (VSTORE/3 plus 50 mV at 2.5 V).
-XRR1 VRECT rt1 VSS rhigh w=0.5u l=110u b=0
+* XRH adds 4% above the tap while the ring is stopped, so the ring starts
+* again only once VRECT is about 35 mV (tt) above the level where it stopped.
+* 85 kohm, 4% of the divider
+XRH VRECT rt0 VSS rhigh w=0.5u l=26u b=0
+* 30 uA/um at 0.8 V gate drive (ss_cold), about 5 kohm on against 85 kohm
+XMH rt0 en_b VRECT VRECT sg13_lv_pmos w=1u l=0.13u ng=1
+XRR1 rt0 rt1 VSS rhigh w=0.5u l=110u b=0
+* The frontend testbench's operating point at ss_cold fails without this wire load.
+XCWH rt0 VSS cparasitic c=5f
 XRR2 rt1 rt2 VSS rhigh w=0.5u l=110u b=0
 XRR3 rt2 rect_tap VSS rhigh w=0.5u l=110u b=0
 XRR4 rect_tap rt4 VSS rhigh w=0.5u l=110u b=0

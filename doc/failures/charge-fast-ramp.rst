@@ -12,9 +12,11 @@ long does not fit a bench. The rail peak is printed as rail_peak_v and is
 not a row.
 
 The same run stopped with 'timestep too small' in the stage-1 isolation
-well of the pump at 12.3 us, when the storage node neared the enable
-threshold (VSTORE near VRECT / 0.353) and the enable comparator, which has no
-hysteresis, switched the ring on and off. Two earlier runs stopped in the same
-way at the same point. The bench now ends once the reset has released and
-the storage node is past 2.1 V. Hysteresis in the enable comparator is the
-fix in the circuit, and it is not made yet.
+well of the pump at 12.3 us, and two earlier runs stopped in the same diode.
+The enable comparator was first suspected, but a scratch copy without the
+end-of-run stop failed in the same way with the enable steady high, both
+before and after hysteresis was added (see the note on the enable
+comparator). The cause is the 2 ns maximum step of the bench: with a 1 ns
+maximum step the copy ran the full 40 us at tt. The bench now limits the
+step to 1 ns, and it still ends once the reset has released and the storage
+node is past 2.1 V, which keeps the run short.

@@ -1,12 +1,21 @@
-Idle operating point failed with a forced rail
-==============================================
+Idle operating point failed with the storage node held at 2.5 V
+===============================================================
 
-The first idle run at tt held the storage node at 2.5 V with a source and set
-the rail to 1.2 V with an initial condition. The operating point failed
-(gmin and source stepping, then the transient operating point), and the run
-gave no figure. Without the rail's initial condition the operating point
-converges with the rail at 1.1999 V and VRECT at 0.47 V.
+The first idle bench held the storage node at 2.5 V with a source from the
+start and set the rail to 1.2 V with an initial condition. The operating
+point failed (gmin and source stepping, then the transient operating point),
+and the run gave no figure. Without the rail's initial condition it converged,
+with the rail at 1.1999 V and VRECT at 0.47 V, until hysteresis was added to
+the ring's enable comparator. Then it failed again in the whole signoff run
+(idle, tt). Scratch operating points with gmin, iteration limits or node sets
+either failed or found a wrong state (the rail at 1.79 V).
 
-The same bench first lost its after-RF figures, because ngspice's ``reset``
-starts a new plot for the second run. The deck now reads them from plot
-tran1. The fixed run at tt gave 7.4 uW after RF and 7.3 uW with no RF ever.
+The bench no longer asks for that operating point. The storage source ramps
+from 0 V to 2.5 V in 500 us, slower than the LDO slews, as in the startup
+bench, and then holds it. The state with no RF ever is read just before the RF
+burst at 800 us, and the state after RF 3 us after the burst ends, both in one
+run.
+
+The first version of the bench also lost its after-RF figures, because
+ngspice's ``reset`` starts a new plot for a second run. The one-run bench has
+no such step.

@@ -30,15 +30,17 @@ decks, except the trim bench, which runs the Python trim routine in
 
 All figures below are from the schematic (no block is drawn yet) and come
 from one whole `signoff run signoff/labhar.toml` of this revision on 8 cores,
-which took 19 minutes of wall time and 110 CPU minutes. The worst corner is
-given, with the typical figure beside it. Mismatch rows ran 30 fixed-seed
-samples at tt.
+except idle_power, which comes from `signoff sim signoff/labhar.toml idle
+--corner tt` after the idle bench was changed to start from a storage ramp.
+The whole run took 19 minutes of wall time and 105 CPU minutes. The worst
+corner is given, with the typical figure beside it. Mismatch rows ran 30
+fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| harvest_typ, harvest (storage rise, last 2 us) | at least 0 mV | 1.86 mV | 0.88 mV (ff_hot) |
+| harvest_typ, harvest (storage rise, last 2 us) | at least 0 mV | 1.85 mV | 0.87 mV (ff_hot) |
 | rail_typ, rail_hold (rail error) | at most 3 % | 0.16 % | 0.16 % (tt) |
-| ripple | at most 15 mV | 1.43 mV | 1.43 mV (tt) |
+| ripple | at most 15 mV | 1.44 mV | 1.44 mV (tt) |
 | rail_trim | at most 3 % | 0.015 % | 0.018 % (ss_cold) |
 | rail_trim_mc | at most 3 % | | 0.23 % (tt, sample 19) |
 | droop | at most 150 mV | 67.0 mV | 67.0 mV (tt) |
@@ -49,16 +51,16 @@ samples at tt.
 | reset_rise_mc | 1.92 to 2.08 V | | 1.992 to 2.047 V (tt) |
 | reset_fall_mc | 1.62 to 1.78 V | | 1.672 to 1.718 V (tt) |
 | reset_hold | at most 0.3 V | 0.26 mV | 0.36 mV (ss_cold) |
-| idle_power | at most 20 uW | 7.41 uW | tt only |
+| idle_power | at most 20 uW | 7.43 uW | tt only |
 | clamp | at most 1.1 V | 1.055 V | 1.061 V (ss_cold) |
-| diode_stress | at most 1.32 V | 0.921 V | 0.944 V (ss_cold) |
+| diode_stress | at most 1.32 V | 0.920 V | 0.942 V (ss_cold) |
 | storage_max (vrect 1.1 V) | at most 3.3 V | 3.270 V | 3.289 V (ss_cold) |
 | ldo_startup | at most 3 % | 0.015 % | 0.022 % (ss_cold) |
 | osc_startup | at least 5 cycles | 53 | 20 (ss_cold) |
-| regulate_m6dbm (stretch) | at most 3 % | 0.12 % | 0.15 % (ff_hot) |
+| regulate_m6dbm (stretch) | at most 3 % | 0.12 % | 0.14 % (ss_cold) |
 | pump_iout (project) | at least 13.5 uA | 146 uA | 20.5 uA (ss_cold) |
 | charge_from_zero (project) | at least 2.08 V | 2.100 V | 2.100 V (ss_cold) |
-| charge_release (project) | at most 100 us | 8.8 us | 56.7 us (ss_cold) |
+| charge_release (project) | at most 100 us | 8.8 us | 56.9 us (ss_cold) |
 | ota_pair_vds (project) | at least 0.1 V | 0.216 V | 0.136 V (ss_cold) |
 | model_agree, logic_bench, flow rows | | not built | pending |
 
@@ -66,12 +68,13 @@ The planted fault (the LDO's Miller capacitor sized at the typical corner)
 was caught by pm_light in the same run, at 40.7 deg at ff_hot.
 
 Some of these figures need a reading beside them.
-- The harvest margin is thin. In the chain at tt the pump pulls VRECT down to
-  about 0.70 V, because the rectifier converts only about 21% of the -3 dBm
-  input at the clamp, and the storage node gains about 9 uA net.
+- The harvest margin is thin. In the chain the pump pulls VRECT down to
+  0.70 V at tt, 0.78 V at ss_cold and 0.65 V at ff_hot, below the clamp,
+  because the rectifier converts only about 21% of the -3 dBm input, and the
+  storage node gains about 9 uA net at tt.
 - The stretch row holds at -6 dBm only over the 4 us run. The storage node
-  falls there (store_rise_mv = -1.05 at tt), so the rail would not hold for
-  long.
+  falls there (store_rise_mv from -1.05 at tt to -1.33 at ff_hot), so the
+  rail would not hold for long.
 - The pump and osc benches feed the pump through 100 ohm, the limiter's
   clamped output resistance with margin. The charge bench uses a 470 pF
   storage node and ends at reset release, and the rail overshoots to about
@@ -84,9 +87,6 @@ Some of these figures need a reading beside them.
 - The chain bench took 10 minutes of CPU at tt on one thread (signoff sim,
   chain, tt), against the 15 minutes estimated in the plan. It sets
   `minutes = 30`.
-
-`.ci/run` on a clean clone with an empty HOME took 1078 s of wall time on
-8 cores (18 minutes, 108 CPU minutes), with the same figures as above.
 
 The open items are in `signoff/pending`, which CI prints before the run.
 Each design failure met on the way has a note in `doc/failures/`, and the
