@@ -29,10 +29,8 @@ decks, except the trim bench, which runs the Python trim routine in
 ## Results
 
 All figures below are from the schematic (no block is drawn yet) and come
-from one whole `signoff run signoff/labhar.toml` of this revision on 8 cores,
-except idle_power, which comes from `signoff sim signoff/labhar.toml idle
---corner tt` after the idle bench was changed to start from a storage ramp.
-The whole run took 19 minutes of wall time and 105 CPU minutes. The worst
+from the whole `signoff run signoff/labhar.toml` that `.ci/run` made on a
+clean clone of this revision (8 cores). The worst
 corner is given, with the typical figure beside it. Mismatch rows ran 30
 fixed-seed samples at tt.
 
@@ -87,6 +85,11 @@ Some of these figures need a reading beside them.
 - The chain bench took 10 minutes of CPU at tt on one thread (signoff sim,
   chain, tt), against the 15 minutes estimated in the plan. It sets
   `minutes = 30`.
+
+`.ci/run` on a clean clone of this revision, with an empty HOME, took 1136 s
+of wall time on 8 cores (19 minutes, 108 CPU minutes). Its signoff run gave
+the figures above, idle_power included, and ended SIGNOFF OPEN with only the
+pending rows failing.
 
 The open items are in `signoff/pending`, which CI prints before the run.
 Each design failure met on the way has a note in `doc/failures/`, and the
