@@ -32,12 +32,16 @@ tran 1n 806u 0 50n
 * no RF yet, then 3 us after the RF is gone
 meas tran i_never avg i(Vstore) from=790u to=800u
 meas tran nrst_never avg v(NRST) from=790u to=800u
+meas tran vrect_never avg v(xcore.VRECT) from=790u to=800u
+meas tran vrect_early avg v(xcore.VRECT) from=690u to=700u
 meas tran i_after avg i(Vstore) from=805u to=806u
 meas tran nrst_after avg v(NRST) from=805u to=806u
 meas tran vrect_after avg v(xcore.VRECT) from=805u to=806u
 let p_never = -2.5*i_never*1e6
 let p_after = -2.5*i_after*1e6
 let p_worst = max(p_after, p_never)
+echo "vrect_early_v = $&vrect_early"
+echo "vrect_never_v = $&vrect_never"
 echo "vrect_after_v = $&vrect_after"
 echo "p_after_uw = $&p_after"
 echo "p_never_uw = $&p_never"

@@ -50,6 +50,7 @@ XRSEG14 tap14 tap15 VSS rhigh w=1u l=1.9u b=0
 XRBOT tap15 VSS VSS rhigh w=0.5u l=89.1u b=1
 
 * trim bit inverters on VRAIL
+* minimum size, they drive only the tree's gates and hold still in use
 XMIN0 TRIM0_n TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMIP0 TRIM0_n TRIM0 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMIN1 TRIM1_n TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -60,7 +61,8 @@ XMIN3 TRIM3_n TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMIP3 TRIM3_n TRIM3 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * tap tree, one transmission gate level per trim bit
-* The tree drives only the OTA gate, so its on-resistance sets no DC error.
+* The tree drives only the OTA gate, so its on-resistance sets no DC error
+* and the gates stay at the smallest width that contacts well.
 * TRIM0
 XMS0_0LN tap0 TRIM0_n sel0_0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMS0_0LP tap0 TRIM0 sel0_0 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1

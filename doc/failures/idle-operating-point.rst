@@ -14,7 +14,11 @@ The bench no longer asks for that operating point. The storage source ramps
 from 0 V to 2.5 V in 500 us, slower than the LDO slews, as in the startup
 bench, and then holds it. The state with no RF ever is read just before the RF
 burst at 800 us, and the state after RF 3 us after the burst ends, both in one
-run.
+run. At tt (signoff sim, idle, schematic) the no-RF state has VRECT at 1.8 mV
+over 690 to 700 us and 0.9 mV over 790 to 800 us and draws 6.18 uW. After RF,
+VRECT sits at 0.495 V and the macro draws 7.43 uW, the figure of the row. The
+direct operating point had found VRECT at 0.47 V with no RF, a state that the
+ramp never reaches.
 
 The first version of the bench also lost its after-RF figures, because
 ngspice's ``reset`` starts a new plot for a second run. The one-run bench has
