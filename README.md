@@ -86,8 +86,8 @@ Some of these figures need a reading beside them.
   chain, tt), against the 15 minutes estimated in the plan. It sets
   `minutes = 30`.
 
-`.ci/run` on a clean clone of this revision, with an empty HOME, took 1136 s
-of wall time on 8 cores (19 minutes, 108 CPU minutes). Its signoff run gave
+`.ci/run` on a clean clone of this revision, with an empty HOME, took 1028 s
+of wall time on 8 cores (17 minutes). Its signoff run gave
 the figures above, idle_power included, and ended SIGNOFF OPEN with only the
 pending rows failing.
 
