@@ -7,31 +7,36 @@
 * Diodes W 60u at L 0.13u: minimum L gives the most current at 0.3 to 0.5 V,
 * and 60u holds the conduction drop near 0.45 V at the pulse currents of 80 uA.
 * Coupling 1.5 pF and hold 1 pF give N/(f C) near 3 kohm against 12 kohm of load.
+* Coupling capacitors have the bottom plate on RFIN, which the source drives,
+* so its substrate parasitic stays off the pumping nodes.
 
 * stage 1
-XCC1 RFIN a1 cap_cmim w=32u l=32u
+XCC1 a1 RFIN cap_cmim w=32u l=32u
 XD1 a1 a1 VSS a1 sg13_lv_pmos w=60u l=0.13u ng=12
 XD2 o1 o1 a1 o1 sg13_lv_pmos w=60u l=0.13u ng=12
 XCH1 o1 VSS cap_cmim w=26u l=26u
 
 * stage 2
-XCC2 RFIN a2 cap_cmim w=32u l=32u
+XCC2 a2 RFIN cap_cmim w=32u l=32u
 XD3 a2 a2 o1 a2 sg13_lv_pmos w=60u l=0.13u ng=12
 XD4 o2 o2 a2 o2 sg13_lv_pmos w=60u l=0.13u ng=12
 XCH2 o2 VSS cap_cmim w=26u l=26u
 
 * stage 3
-XCC3 RFIN a3 cap_cmim w=32u l=32u
+XCC3 a3 RFIN cap_cmim w=32u l=32u
 XD5 a3 a3 o2 a3 sg13_lv_pmos w=60u l=0.13u ng=12
 XD6 o3 o3 a3 o3 sg13_lv_pmos w=60u l=0.13u ng=12
 XCH3 o3 VSS cap_cmim w=26u l=26u
 
 * stage 4
-XCC4 RFIN a4 cap_cmim w=32u l=32u
+XCC4 a4 RFIN cap_cmim w=32u l=32u
 XD7 a4 a4 o3 a4 sg13_lv_pmos w=60u l=0.13u ng=12
 XD8 VRECT VRECT a4 VRECT sg13_lv_pmos w=60u l=0.13u ng=12
 * 20 pF reservoir, so the pump's clock-rate draw moves VRECT by tens of mV
-XCH4 VRECT VSS cap_cmim w=115u l=115u
+* Three units of 66.5 um, each under the 5,625 um2 that one MIM may have.
+XCH4A VRECT VSS cap_cmim w=66.5u l=66.5u
+XCH4B VRECT VSS cap_cmim w=66.5u l=66.5u
+XCH4C VRECT VSS cap_cmim w=66.5u l=66.5u
 
 * wire, n-well and bottom-plate loads
 XCWR RFIN VSS cparasitic c=60f
@@ -85,5 +90,15 @@ XMS VRECT gate VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
 * Miller capacitor, splits the loop poles and lifts the gate on a VRECT jump
 XCM VRECT gate cap_cmim w=16u l=16u
 XCWG gate VSS cparasitic c=5f
+
+* shunt held off until VREF is up
+* With VREF low the amplifier drives the shunt fully on, which pins VRECT near
+* one thick-oxide threshold, below the level the ring needs. The skewed
+* inverter flips near 0.3 V of VREF. Its long PMOS draws under 0.1 uA once
+* VREF is up.
+XMVP vref_low VREF VRECT VRECT sg13_lv_pmos w=0.5u l=20u ng=1
+XMVN vref_low VREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+* sinks the mirror's few microamps at a few tens of mV
+XMSH gate vref_low VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 .ends labhar_rect
