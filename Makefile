@@ -2,8 +2,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/labhar.toml
+RECT_CONFIG := signoff/labhar_rect.toml
+CROSSINGS := crossings/labhar_crossings.toml
+CROSSING_CORNERS := ss_cold_lowres,ff_hot_highres,ff_hot_lowstore,ss_cold_fullstore
+CROSSING_BENCHES := frontend osc pump startup loop droop por
 
-.PHONY: all build gmid chain lmatch limiter test pytest signoff clean
+.PHONY: all build gmid chain lmatch limiter crossings test pytest signoff clean
 
 all: build chain
 
@@ -28,10 +32,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run whole, and either one failing fails the target
 signoff: build
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run $(RECT_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
+
+# each block's shortest bench at the crossings, outside CI
+crossings: build
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 8 --out build/crossings
 
 clean:
 	rm -rf build
