@@ -3,16 +3,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/labhar.toml
 
-.PHONY: all build gmid chain lmatch limiter test pytest signoff clean
+.PHONY: all build gmid layout layout-png chain lmatch limiter test pytest signoff clean
 
 all: build chain
 
-build: gmid
+build: gmid layout
 
 gmid: build/gmid/sg13_lv_nmos_tt.csv
 
 build/gmid/sg13_lv_nmos_tt.csv: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py --out build/gmid
+
+layout: build/gds/labhar_rect.gds
+
+build/gds/labhar_rect.gds: layout/labhar_rect.py layout/pcells.py
+	$(PYTHON) layout/labhar_rect.py
+
+layout-png: layout
+	$(PYTHON) layout/plot_rect.py
 
 chain: build
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt

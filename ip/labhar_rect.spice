@@ -38,17 +38,6 @@ XCH4A VRECT VSS cap_cmim w=66.5u l=66.5u
 XCH4B VRECT VSS cap_cmim w=66.5u l=66.5u
 XCH4C VRECT VSS cap_cmim w=66.5u l=66.5u
 
-* wire, n-well and bottom-plate loads
-XCWR RFIN VSS cparasitic c=60f
-XCWA1 a1 VSS cparasitic c=30f
-XCWA2 a2 VSS cparasitic c=30f
-XCWA3 a3 VSS cparasitic c=30f
-XCWA4 a4 VSS cparasitic c=30f
-XCWO1 o1 VSS cparasitic c=25f
-XCWO2 o2 VSS cparasitic c=25f
-XCWO3 o3 VSS cparasitic c=25f
-XCWV VRECT VSS cparasitic c=40f
-
 * sense divider, tap at 8/14 so that 1.05 V gives VREF
 XRT1 VRECT t1 VSS rhigh w=0.5u l=50u b=0
 XRT2 t1 t2 VSS rhigh w=0.5u l=50u b=0
@@ -64,7 +53,6 @@ XRB5 b4 b5 VSS rhigh w=0.5u l=50u b=0
 XRB6 b5 b6 VSS rhigh w=0.5u l=50u b=0
 XRB7 b6 b7 VSS rhigh w=0.5u l=50u b=0
 XRB8 b7 VSS VSS rhigh w=0.5u l=50u b=0
-XCWT tap VSS cparasitic c=5f
 
 * amplifier bias from VRECT, about 1 uA at the clamp
 XRS1 VRECT s1 VSS rhigh w=0.5u l=50u b=0
@@ -89,7 +77,6 @@ XM4 gate d1 VRECT VRECT sg13_lv_pmos w=2u l=2u ng=1
 XMS VRECT gate VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
 * Miller capacitor, splits the loop poles and lifts the gate on a VRECT jump
 XCM VRECT gate cap_cmim w=16u l=16u
-XCWG gate VSS cparasitic c=5f
 
 * shunt held off until VREF is up
 * With VREF low the amplifier drives the shunt fully on, which pins VRECT near
