@@ -80,15 +80,15 @@ KLayout deck (density and antenna rules are not run on this cell) and an LVS
 match with ``ip/labhar_rect.spice``, from which the estimated wire loads were
 removed. The rect testbench (-3 dBm through the L-match, VREF 0.6 V through
 10 kohm, no load) on the extracted layout gives these VRECT levels for the
-row rect_clamp (at most 1.1 V):
+row rect_clamp (at most 1.1 V), and the largest voltage across any diode:
 
-=======  ==========
-Corner   VRECT (V)
-=======  ==========
-tt       1.0546
-ss_cold  1.0601
-ff_hot   1.0474
-=======  ==========
+=======  ==========  ===============
+Corner   VRECT (V)   Diode max (V)
+=======  ==========  ===============
+tt       1.0546      0.840
+ss_cold  1.0601      0.908
+ff_hot   1.0474      0.763
+=======  ==========  ===============
 
 The planted fault ``tests/faults/merged_diode_wells.patch`` draws both diodes
 of each stage in one n-well, which shorts a_k to o_k. LVS fails on it, as
