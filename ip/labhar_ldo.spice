@@ -23,8 +23,10 @@ XMMO gate mirror VSTORE VSTORE sg13_hv_pmos w=2u l=10u ng=1
 * pass device and compensation
 XMPASS VRAIL gate VSTORE VSTORE sg13_hv_pmos w=40u l=0.4u ng=4
 * 1.17 uA/um at VSG 0.85 V at ss_cold, so 47 uA against the 31 uA needed
-XCMILL gate VRAIL cap_cmim w=81u l=81u
-* 10 pF, sized at ff_hot where the tail current is largest
+XCMILL1 gate VRAIL cap_cmim w=72.9u l=45u
+* 10 pF in two, sized at ff_hot where the tail current is largest
+XCMILL2 gate VRAIL cap_cmim w=72.9u l=45u
+* each half within the kit's largest MIM area
 XCWG gate VSS cparasitic c=10f
 XCWF fb VSS cparasitic c=10f
 
