@@ -1,9 +1,11 @@
 * startup: bias, LDO and reset comparator from a storage ramp starting at 0 V
 
-* storage ramp to the corner voltage in 500 us onto the 10 nF storage capacitor
-* The ramp stays slower than the OTA can slew the pass gate (about 5 mV/us at
-* ss_cold), so the rail follows the storage node only up to regulation.
-VSTORE_SRC store_src 0 pwl(0 0 500u {vdd})
+* storage ramp at 35 mV/us onto the 10 nF storage capacitor
+* This is the fastest the pump can charge the node. It delivers 292 uA into
+* 1.8 V and 273 uA into 2.0 V at ff_hot, about 350 uA near 1.2 V where the
+* rail comes into regulation, and its ring stops near 3.24 V open-circuit.
+.param ramp_rate=35k
+VSTORE_SRC store_src 0 pwl(0 0 {vdd/ramp_rate} {vdd})
 RSTORE store_src VSTORE 5
 CSTORE VSTORE 0 10n
 
@@ -25,13 +27,13 @@ XPOR VSTORE VREF VRAIL NRST PBIAS 0 labhar_por
 .control
 set num_threads=1
 save v(VSTORE) v(VRAIL)
-tran 0.2u 800u 0 0.5u
+tran 0.1u 400u 0 0.2u
 
 * rail error over the last 100 us
 let rail_max = -1
 let rail_min = -1
-meas tran rail_max max v(VRAIL) from=700u to=800u
-meas tran rail_min min v(VRAIL) from=700u to=800u
+meas tran rail_max max v(VRAIL) from=300u to=400u
+meas tran rail_min min v(VRAIL) from=300u to=400u
 if rail_max lt 0 or rail_min lt 0
   echo "startup: rail measure failed"
   quit 1
@@ -45,7 +47,7 @@ end
 
 * highest rail during the ramp, against the thin-oxide rating
 let rail_peak_v = -1
-meas tran rail_peak_v max v(VRAIL) from=0 to=800u
+meas tran rail_peak_v max v(VRAIL) from=0 to=400u
 if rail_peak_v lt 0
   echo "startup: peak measure failed"
   quit 1

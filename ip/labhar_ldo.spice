@@ -30,6 +30,25 @@ XCMILL2 gate VRAIL cap_cmim w=72.9u l=45u
 XCWG gate VSS cparasitic c=10f
 XCWF fb VSS cparasitic c=10f
 
+* slew boost
+* The tail current slews the Miller capacitor at about 5 mV/us at ss_cold,
+* but the pump can lift VSTORE at 35 mV/us, and the rail would then follow.
+* XMSP copies the feedback branch against 0.65 of the tail current. Once the
+* rail is about 60 mV high, slew rises and XMBO lifts the pass gate with 8
+* times the tail current. In regulation slew sits near ground and the boost
+* carries no current.
+XMSP slew mirror VSTORE VSTORE sg13_hv_pmos w=1u l=5u ng=1
+* the W/L of XMMD at a quarter of its area, to load the mirror node little
+XMSN slew NBIAS VSS VSS sg13_hv_nmos w=0.65u l=5u ng=1
+* 0.65 of XMTAIL
+XMBS boost_src slew boost_tail VSS sg13_hv_nmos w=1u l=1u ng=1
+XMBT boost_tail NBIAS VSS VSS sg13_hv_nmos w=2u l=5u ng=2
+* two XMTAIL units
+XMBD boost_src boost_src VSTORE VSTORE sg13_hv_pmos w=1u l=2u ng=1
+XMBO gate boost_src VSTORE VSTORE sg13_hv_pmos w=4u l=2u ng=4
+* four times XMBD, 8 times the tail current, about 40 mV/us at ss_cold
+XCWS slew VSS cparasitic c=5f
+
 * divider, 1.2 Mohm from VRAIL with 16 taps 3 kohm apart
 * Tap 15 sits lowest, so a higher code gives a higher rail. Code 8 is at the
 * ratio 0.5.
