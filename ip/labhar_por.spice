@@ -32,8 +32,12 @@ XCWO out VSS cparasitic c=10f
 * and XMHP takes over once PBIAS is up. The 50 Mohm default sits on the gate
 * of XMHDEF, not on hold, because its own capacitance would slow the falling
 * trip by several microseconds.
-XMN2 hold out VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMN2 hold out vref_ok VSS sg13_hv_nmos w=1u l=1u ng=1
 * far stronger than the pull-ups once out rises
+XMQ vref_ok VREF VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
+* A low VREF wins the pair and would release the reset, and the tap then
+* stays above a late 0.6 V. XMQ stays in subthreshold, so it sinks about 5
+* times XMHP at 0.6 V at ss_cold but less than XMHP below about 0.45 V at tt.
 XMHP hold PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=10u ng=1
 XMHDEF hold bias_off VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u ng=1
 XRDEF bias_off VSS VSS rhigh w=0.5u l=100u b=153
