@@ -1,6 +1,19 @@
 Rail overshoot on a fast storage ramp
 =====================================
 
-Before the bias is up, the Miller capacitor holds the pass gate near VRAIL, so the pass device is fully on and the rail follows VSTORE. Once the rail reaches 1.2 V the OTA must lift the pass gate as fast as VSTORE rises, and it can do that only at its tail current over the Miller capacitor (about 9 mV/us at tt, 4.5 mV/us at ss_cold). On a 20 us ramp to 2.5 V the rail peaked at 1.87 V at tt (scratch run of the startup testbench with the ramp shortened), above the 1.32 V limit of the thin-oxide devices on VRAIL. The rail settles to 1.2 V afterwards, so the start-up row alone does not catch it.
+Before the rail reaches 1.2 V the OTA holds the pass gate low, and the Miller capacitor then makes the gate follow the rail up. Once the rail is in regulation, the gate has to rise as fast as VSTORE, and the OTA can lift it only at its tail current over the 10 pF Miller capacitor (about 9 mV/us at tt and 5 mV/us at ss_cold). The pump can charge the 10 nF storage node at about 30 mV/us (292 uA into 1.8 V at ff_hot, `signoff sim signoff/labhar.toml pump --corner ff_hot`, schematic), so the rail followed VSTORE. With the startup testbench ramping at 35 mV/us, the rail peaked at 1.84 V at tt, 2.03 V at ff_hot and 2.39 V at ss_cold with 3.3 V storage (`signoff sim signoff/labhar.toml startup`, schematic), against the 1.32 V rating of the thin-oxide MCU core. The old 500 us ramp stayed below the slew rate and hid it.
 
-The storage node rises far slower in the macro (10 nF charged by a few microamps, below 1 mV/us), so the circuit was not changed. The startup testbench ramps in 500 us and the por testbench at 200 us/V, both slower than the OTA slews, and the startup testbench prints the highest rail as rail_peak_v (1.28 V at tt, 1.28 V at ss_cold and 1.30 V at ff_hot on the schematic). A storage source that can rise faster than about 4 mV/us needs a slew boost on the OTA output or a rail clamp.
+The LDO now has a slew boost. A copy of the OTA's feedback branch current is compared with 0.65 of the tail current. When the rail is about 60 mV high, the comparison flips and a PMOS mirror lifts the pass gate with 8 times the tail current, and in regulation the boost carries no current. A first try with the comparison at 0.75 and 12 times the tail current peaked at 1.30 V at ss_cold with 3.3 V storage and chattered between 1.18 and 1.29 V during the ramp (scratch run of the startup testbench, schematic).
+
+The startup testbench ramps at 35 mV/us and prints the peak as rail_peak_v. The results below are from `signoff sim signoff/labhar.toml startup --corner C` on the schematic.
+
+========================  ========  ==============
+Corner                    Peak      Settled error
+========================  ========  ==============
+tt (2.5 V)                1.269 V   0.017 %
+ss_cold (1.6 V)           1.200 V   0.019 %
+ss_cold at 3.3 V          1.296 V   0.025 %
+ff_hot (3.3 V)            1.264 V   0.011 %
+========================  ========  ==============
+
+The boost's comparator adds about 45 nA at tt to the quiescent current.
