@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/labhar.toml
 
-.PHONY: all build gmid chain lmatch limiter test pytest signoff clean
+.PHONY: all build gmid chain lmatch rect-thevenin limiter test pytest signoff clean
 
 all: build chain
 
@@ -19,6 +19,9 @@ chain: build
 
 lmatch:
 	$(PYTHON) scripts/lmatch.py
+
+rect-thevenin:
+	$(PYTHON) scripts/rect_thevenin.py
 
 limiter:
 	$(PYTHON) scripts/limiter_sweep.py
