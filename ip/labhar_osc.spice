@@ -32,15 +32,19 @@ XRS15 store_tap st15 VSS rhigh w=0.5u l=110u b=0
 XRS16 st15 st16 VSS rhigh w=0.5u l=110u b=0
 XRS17 st16 VSS VSS rhigh w=0.5u l=110u b=0
 
-* supply divider, tap at 1/2
-* The taps differ by a factor of 0.353, so the ring runs while VRECT exceeds
-* 0.353 VSTORE (VSTORE/3 plus 50 mV at 2.5 V).
+* supply divider, tap at 3/6.29
+* The taps differ by a factor of 0.370, so the ring runs while VRECT exceeds
+* 0.370 VSTORE (VSTORE/3 plus 78 mV at 2.1 V). Under load at ff_hot the ring
+* then holds VRECT near 0.78 V instead of 0.74 V, where the pump delivers more
+* charge for the same switching loss.
 * XRH adds 4% above the tap while the ring is stopped, so the ring starts
 * again only once VRECT is about 35 mV (tt) above the level where it stopped.
+* 105 kohm, sets the 0.370 ratio
+XRU VRECT rt_top VSS rhigh w=0.5u l=32u b=0
 * 85 kohm, 4% of the divider
-XRH VRECT rt0 VSS rhigh w=0.5u l=26u b=0
+XRH rt_top rt0 VSS rhigh w=0.5u l=26u b=0
 * 30 uA/um at 0.8 V gate drive (ss_cold), about 5 kohm on against 85 kohm
-XMH rt0 en_b VRECT VRECT sg13_lv_pmos w=1u l=0.13u ng=1
+XMH rt0 en_b rt_top VRECT sg13_lv_pmos w=1u l=0.13u ng=1
 XRR1 rt0 rt1 VSS rhigh w=0.5u l=110u b=0
 * The frontend testbench's operating point at ss_cold fails without this wire load.
 XCWH rt0 VSS cparasitic c=5f
