@@ -30,10 +30,12 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 
 * Reset starts released (hold low). The rail gets only a nodeset, because a
 * rail forced by .ic feeds the load from its 300 pF for tens of microseconds.
-* The bias nodes get one too, because at ff_hot the operating point otherwise
-* finds the reference off and the rail at 1.38 V.
+* The bias and LDO nodes get one too, because at ff_hot the operating point
+* otherwise finds the reference off or the rail at 1.36 to 1.38 V.
 .ic v(xcore.xpor.hold)=0
 .nodeset v(VRAIL)=1.2 v(xcore.VRECT)=0 v(xcore.NBIAS)=0.65 v(xcore.PBIAS)=1.2 v(xcore.VCASC)=1.35
++ v(xcore.xldo.gate)=1.47 v(xcore.xldo.fb)=0.6 v(xcore.xldo.tail)=0.42 v(xcore.xldo.mirror)=1.345
++ v(xcore.xldo.drain_ref)=0.63 v(xcore.xldo.drain_fb)=0.63
 
 .control
 set num_threads=1
