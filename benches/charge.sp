@@ -1,12 +1,15 @@
 LABHAR charge: first power-up, the pump charges a 470 pF storage node from 0 V with bias, LDO and reset on it
 
-* rectified supply through the rectifier's output resistance
-* the limiter holds VRECT at its clamp with under 40 ohm of output resistance
-* (shunt sweep, ff_hot worst), so 100 ohm stands for the rectifier
-.param rout_rect=100
-VSRC src 0 PWL(0 0 100n {vrect})
-RRECT src VRECT {rout_rect}
+* rectifier at -3 dBm as its Thevenin equivalent at this corner, fitted by
+* scripts/rect_thevenin.py from runs of labhar_rect with VRECT held by a source
+.include $ROOT/benches/rect_thevenin.inc
+VSRC src 0 PWL(0 0 100n {rect_vth})
+RRECT src VRECT {rect_rth}
 CHOLD VRECT 0 20p
+
+* The limiter as a 100 ohm shunt above its clamp level, so that VRECT cannot
+* pass the clamp while the pump is still light.
+Bclamp VRECT 0 I=max(v(VRECT) - rect_vclamp, 0)/100
 
 * small storage capacitor from 0 V, so the run reaches the trip point in tens of microseconds
 CSTORE VSTORE 0 470p
