@@ -30,7 +30,7 @@ XBIAS VSTORE NBIAS PBIAS VCASC 0 labhar_bias
 XLDO VSTORE VREF VRAIL 0 0 0 VRAIL NBIAS VCASC 0 labhar_ldo
 XPOR VSTORE VREF VRAIL NRST PBIAS 0 labhar_por
 
-.ic v(VSTORE)=0 v(VRAIL)=0 v(NRST)=0
+.ic v(VSTORE)=0 v(VRAIL)=0 v(NRST)=0 v(VRECT)=0
 
 .control
 set num_threads=1
