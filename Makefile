@@ -7,7 +7,7 @@ CROSSINGS := crossings/labhar_crossings.toml
 CROSSING_CORNERS := ss_cold_lowres,ff_hot_highres,ff_hot_lowstore,ss_cold_fullstore
 CROSSING_BENCHES := frontend osc pump startup loop droop por
 
-.PHONY: all build gmid layout layout-png chain lmatch limiter crossings test pytest signoff clean
+.PHONY: all build gmid layout layout-png chain lmatch rect-thevenin limiter crossings test pytest signoff clean
 
 all: build chain
 
@@ -31,6 +31,9 @@ chain: build
 
 lmatch:
 	$(PYTHON) scripts/lmatch.py
+
+rect-thevenin:
+	$(PYTHON) scripts/rect_thevenin.py
 
 limiter:
 	$(PYTHON) scripts/limiter_sweep.py
