@@ -2,6 +2,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/labhar.toml
+LMATCH_VRECT := 0.78
+LMATCH_LOAD_UA := 90
 RECT_CONFIG := signoff/labhar_rect.toml
 CROSSINGS := crossings/labhar_crossings.toml
 CROSSING_CORNERS := ss_cold_lowres,ff_hot_highres,ff_hot_lowstore,ss_cold_fullstore
@@ -29,8 +31,10 @@ layout-png: layout
 chain: build
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 
-lmatch:
-	$(PYTHON) scripts/lmatch.py
+# sized on the extracted rectifier at the loaded chain's operating point (store bench, tt)
+lmatch: layout
+	$(SIGNOFF) extract $(RECT_CONFIG) labhar_rect
+	$(PYTHON) scripts/lmatch.py --vrect $(LMATCH_VRECT) --load-ua $(LMATCH_LOAD_UA)
 
 rect-thevenin:
 	$(PYTHON) scripts/rect_thevenin.py

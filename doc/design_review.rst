@@ -102,3 +102,79 @@ schematic runs named in the README's results table.
        as the case suggests (Rectifier limiter, Controlled shunt).
      - frontend bench (clamp, 1.061 V worst), pump bench (storage_max at
        vrect 1.1 V, 3.289 V worst)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed again by reading and by runs at the three
+corners and at the crossings. Its findings and the answers are below. The
+figures are in the README's results table, from the run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - Under the 10 uA load, with the storage node held at 2.0 V and the
+       reset released, the chain's net charging current was -0.86 uA at
+       ff_hot, because VRECT sat on the enable threshold and the ring ran in
+       bursts at 36 to 45 MHz.
+     - serious
+     - The enable comparator's ratio went from 0.353 to 0.370, so the ring
+       holds VRECT near 0.78 V at ff_hot, where each clock cycle moves more
+       charge for the same switching loss. Halving the ring's bias was tried
+       and dropped, because the ring then runs too slowly at ss_cold for
+       pump_iout (Harvest at the reset threshold, Attempts).
+     - store bench, project row store_past_reset (at least +5 uA into 2.1 V
+       at every corner)
+   * - R11
+     - The charge, pump and osc benches fed the pump from a stiff source at
+       the clamp level, so charge_from_zero and charge_release could not fail
+       for lack of rectified power.
+     - serious
+     - The charge bench takes the rectifier as its Thevenin equivalent at
+       each corner, fitted by ``make rect-thevenin`` from runs of the
+       rectifier alone with VRECT held by a source. pump_iout is described as
+       the pump at a stiff supply. One start from 0 V with the real front end
+       on 100 pF is recorded.
+     - charge bench (charge_from_zero, charge_release); the recorded run in
+       Harvest at the reset threshold, Start from 0 V
+   * - R12
+     - A storage ramp as fast as the pump can charge 10 nF drove the rail to
+       1.78 V at ss, -20 C and 3.3 V storage, above the thin-oxide core's
+       1.32 V.
+     - serious
+     - A slew boost in the LDO compares a copy of the OTA's feedback-branch
+       current with part of its tail and, once the rail is about 60 mV high,
+       lifts the pass gate with eight times the tail current. It carries no
+       current in regulation. The startup bench ramps at 35 mV/us.
+     - startup bench, project rows startup_rail_peak (every corner) and
+       startup_rail_peak_cold_full (ss_cold at 3.3 V storage)
+   * - R13
+     - With VREF arriving after the storage node, the reset released at
+       1.8 V, and a low VREF drove the limiter's shunt fully on, which pins
+       VRECT near one thick-oxide threshold.
+     - serious
+     - A thick-oxide NMOS with its gate on VREF sits in series with the
+       reset comparator's second stage, so the release needs VREF above about
+       0.45 V. In the rectifier a skewed inverter on VREF holds the shunt's
+       gate low until VREF passes about 0.3 V. While VREF is absent VRECT is
+       then held only by the pump, so VREF must arrive before the storage
+       node nears its 3.3 V limit.
+     - por_vref bench with VREF arriving at 1.2, 1.5 and 1.8 V, project rows
+       reset_rise_late_vref and reset_hold_late_vref
+   * - R14
+     - The reservoir (13,225 um2) and the LDO's Miller capacitor (6,561 um2)
+       were single MIM devices over the kit's 5,625 um2 limit, and the
+       coupling capacitors had their top plate on RFIN.
+     - serious
+     - The reservoir is three 66.5 um units and the Miller capacitor two
+       units in the schematic, and the coupling capacitors are written with
+       the top plate on the diode node.
+     - DRC and LVS of the drawn rectifier (``signoff run
+       signoff/labhar_rect.toml``); loop bench for the split Miller capacitor
