@@ -308,6 +308,13 @@ class Device:
         return {name: pad.moved(mirror, dx, dy) for name, pad in self.pads.items()}
 
 
+def stamp(canvas, polygons, dx, dy):
+    for polygon in polygons:
+        copy = gdstk.Polygon(polygon.points, polygon.layer, polygon.datatype)
+        copy.translate(dx, dy)
+        canvas.cell.add(copy)
+
+
 class Capacitor:
     def __init__(self, polygons):
         self.polygons = polygons
@@ -316,10 +323,7 @@ class Capacitor:
     def place(self, canvas, x, y):
         """Put the MIM's lower-left corner at (x, y); returns the MIM box."""
         dx, dy = x - self.mim.x0, y - self.mim.y0
-        for polygon in self.polygons:
-            copy = gdstk.Polygon(polygon.points, polygon.layer, polygon.datatype)
-            copy.translate(dx, dy)
-            canvas.cell.add(copy)
+        stamp(canvas, self.polygons, dx, dy)
         return self.mim.moved(False, dx, dy)
 
 
@@ -333,10 +337,7 @@ class Resistor:
     def place(self, canvas, x, y):
         """Put the body's lower-left corner at (x, y); returns the bottom and top pads."""
         dx, dy = x - self.body.x0, y - self.body.y0
-        for polygon in self.polygons:
-            copy = gdstk.Polygon(polygon.points, polygon.layer, polygon.datatype)
-            copy.translate(dx, dy)
-            canvas.cell.add(copy)
+        stamp(canvas, self.polygons, dx, dy)
         bottom = self.bottom.moved(False, dx, dy)
         top = self.top.moved(False, dx, dy)
         bottom = Box(bottom.x0, bottom.y1 - 0.45, bottom.x1, bottom.y1)
