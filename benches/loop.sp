@@ -19,14 +19,16 @@ BLOAD VRAIL 0 I = v(iprog)*tanh(v(VRAIL)/0.05)
 XBIAS VSTORE NBIAS PBIAS VCASC 0 labhar_bias
 XLDO VSTORE VREF VRAIL 0 0 0 VRAIL NBIAS VCASC 0 labhar_ldo
 
-* At ss_cold and 30 uA the OTA sits near its output floor, and gmin stepping
-* fails and falls back to a transient op that ends short of regulation. We seed
-* the rail and the feedback node, and the check below still rejects any other
-* operating point.
+* At ss, -20 C and 30 uA the OTA sits near its output floor, and gmin and
+* source stepping fail. The fallback transient op then ends short of
+* regulation after its default 10 us, so we run it for 400 us, longer than the
+* loop's slow start. We also seed the rail and the feedback node, and the
+* check below still rejects any other operating point.
 .nodeset v(VRAIL)=1.2 v(xldo.fb)=0.6
 
 .control
 set num_threads=1
+optran 1 1 1 100n 400u 0
 let vds_pair_v = 10
 let pm_heavy_deg = -1
 let pm_light_deg = -1
