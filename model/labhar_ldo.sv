@@ -2,7 +2,7 @@
 module labhar_ldo #(
   // rail at code 8
   parameter real RAIL_MID_V = 1.2,
-  // One 3 kohm divider segment over the 600 kohm below tap 8.
+  // one 3 kohm segment over the 600 kohm below tap 8, as STEP_FRACTION in labhar.trim
   parameter real STEP = 0.005,
   // The OTA can pull the pass gate only to about its cascode drains (0.65 V), and
   // the pass device needs 0.85 V of VSG at 31 uA at ss_cold, so the rail drops out
