@@ -60,5 +60,13 @@ signoff: build
 crossings: build
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 8 --out build/crossings
 
+# trim register: stock ORFS flow into build/trim_flow, and the Icarus bench on RTL and routed netlist
+.PHONY: trim-flow logic
+trim-flow:
+	$(PYTHON) scripts/trim_flow.py --out build/trim_flow
+
+logic:
+	$(PYTHON) benches/logic.py
+
 clean:
 	rm -rf build
