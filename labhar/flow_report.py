@@ -78,3 +78,23 @@ def drc_markers(lyrdb_text):
     if root.tag != "report-database" or root.find("items") is None:
         raise ValueError("DRC report has no item list")
     return len(root.find("items").findall("item"))
+
+
+_SUMMARY = re.compile(r"\|\s*(Status|Errors)\s*\|\s*(\S+)\s*\|")
+
+
+def lvs_errors(lvs_log):
+    """Errors of the kit's LVS run, from its summary table; a failed compare counts at least one."""
+    fields = {}
+    for line in lvs_log.splitlines():
+        match = _SUMMARY.search(line)
+        if match:
+            fields[match.group(1)] = match.group(2)
+    if set(fields) != {"Status", "Errors"}:
+        raise ValueError("no LVS summary with its status and error count")
+    errors = _count(fields["Errors"], "LVS error")
+    if fields["Status"] == "PASS" and errors == 0:
+        return 0
+    if fields["Status"] == "FAIL":
+        return max(errors, 1)
+    raise ValueError(f"LVS status {fields['Status']} with {errors} errors")

@@ -8,8 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from labhar.flow_report import (antenna_violations, drc_markers, read_slacks,  # noqa: E402
-                                route_violations, worst_slack)
+from labhar.flow_report import (antenna_violations, drc_markers, lvs_errors,  # noqa: E402
+                                read_slacks, route_violations, worst_slack)
 
 DESIGN = "labhar_trim"
 PLATFORM = "ihp-sg13g2"
@@ -44,12 +44,15 @@ def folders(work):
     return work / "results" / tail, work / "logs" / tail
 
 
+def make(work, target, log):
+    run(["make", "-C", str(flow_home()), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
+         f"WORK_HOME={work.resolve()}", f"NUM_CORES={THREADS}", target], log)
+
+
 def build_netlist(work):
     """Run the flow to its final database and netlist in work and return the netlist."""
     work.mkdir(parents=True, exist_ok=True)
-    make = ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
-            f"WORK_HOME={work.resolve()}", f"NUM_CORES={THREADS}", "finish"]
-    run(make, work / "flow.log")
+    make(work, "finish", work / "flow.log")
     results, _ = folders(work)
     netlist = results / "6_final.v"
     if not netlist.is_file():
@@ -88,6 +91,21 @@ def default_out():
     return ROOT / "build" / "trim_flow"
 
 
+def lvs(work):
+    # The flow's own lvs target hands the kit's deck variables that it does not
+    # read, so it stops with no layout loaded. We take the flow's CDL of the
+    # routed database and run the kit's LVS script on the final GDS instead.
+    results, _ = folders(work)
+    make(work, str(results / "6_final.cdl"), work / "cdl.log")
+    cells = flow_home() / "platforms" / PLATFORM / "cdl" / "sg13g2_stdcell.cdl"
+    schematic = work / "labhar_trim_lvs.cdl"
+    schematic.write_text((results / "6_final.cdl").read_text() + cells.read_text())
+    script = pdk_root() / PLATFORM / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+    log = run(["python3", str(script), f"--layout={results / '6_final.gds'}", f"--netlist={schematic}",
+               f"--topcell={DESIGN}", f"--run_dir={work / 'lvs'}", "--run_mode=deep"], work / "lvs.log")
+    return lvs_errors(log)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=default_out())
@@ -107,6 +125,7 @@ def main():
         route = route_violations(route_log)
         antenna = antenna_violations(route_log)
         markers = drc(work)
+        lvs_count = lvs(work)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"trim flow: {error}", file=sys.stderr)
         return 1
@@ -120,6 +139,7 @@ def main():
     print(f"drc_markers = {markers}")
     print(f"antenna_violations = {antenna}")
     print(f"violations = {route + markers + antenna}")
+    print(f"lvs_errors = {lvs_count}")
     return 0
 
 

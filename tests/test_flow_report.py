@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from labhar.flow_report import (antenna_violations, drc_markers, read_slacks, route_violations,
-                                worst_slack)
+from labhar.flow_report import (antenna_violations, drc_markers, lvs_errors, read_slacks,
+                                route_violations, worst_slack)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -81,3 +81,20 @@ def test_garbled_drc_report_fails():
         drc_markers("<report-database><categories/></report-database>")
     with pytest.raises(ValueError):
         drc_markers("")
+
+
+def test_lvs_known_answer():
+    assert lvs_errors((CASES / "lvs_match.log").read_text()) == 0
+    assert lvs_errors((CASES / "lvs_mismatch.log").read_text()) == 1
+
+
+def test_lvs_without_summary_or_inconsistent_fails():
+    text = (CASES / "lvs_match.log").read_text()
+    with pytest.raises(ValueError):
+        lvs_errors("")
+    with pytest.raises(ValueError):
+        lvs_errors("\n".join(line for line in text.splitlines() if "Errors" not in line))
+    with pytest.raises(ValueError):
+        lvs_errors(text.replace("| PASS ", "| DONE "))
+    with pytest.raises(ValueError):
+        lvs_errors(text.replace("| 0  ", "| x  "))
