@@ -31,5 +31,5 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(TRIM_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(TRIM_FLOW_DIR)/fastroute.tcl
 
-# Decap cells in the fill break the kit's rules.
+# Decap cells can break Metal1 spacing (M1.b), so only plain fill.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
