@@ -5,6 +5,9 @@ import xml.etree.ElementTree as ElementTree
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
+# OpenSTA reports an infinite slack where no path was timed.
+NO_PATH_NS = 1e6
+
 _SLACK = re.compile(r"^worst_slack corner=(\S+) check=(\S+) ns=(\S+)$")
 _ROUTE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?$")
 _ANTENNA = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations\.$")
@@ -36,9 +39,12 @@ def read_slacks(text):
         if (corner, check) in slacks:
             raise ValueError(f"slack given twice: {line!r}")
         try:
-            slacks[corner, check] = float(value)
+            slack = float(value)
         except ValueError:
             raise ValueError(f"garbled slack value: {line!r}") from None
+        if not abs(slack) < NO_PATH_NS:
+            raise ValueError(f"no timed path: {line!r}")
+        slacks[corner, check] = slack
     missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS
                if (corner, check) not in slacks]
     if missing:

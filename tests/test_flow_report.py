@@ -50,6 +50,13 @@ def test_garbled_slack_fails():
         read_slacks(slack_lines(1, 1, 1, 1) + "\nworst_slack corner=slow")
 
 
+def test_untimed_corner_fails():
+    with pytest.raises(ValueError):
+        read_slacks(slack_lines(1, 1, 1e30, 1))
+    with pytest.raises(ValueError):
+        read_slacks(slack_lines(1, "nan", 1, 1))
+
+
 def test_router_counts_take_the_last_report():
     clean = (CASES / "route_clean.log").read_text()
     dirty = (CASES / "route_dirty.log").read_text()
