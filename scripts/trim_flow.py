@@ -2,6 +2,7 @@
 """Trim register through the stock ORFS flow on ihp-sg13g2: slack at both libraries and violations."""
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -51,6 +52,12 @@ def make(work, target, log):
 
 def build_netlist(work):
     """Run the flow to its final database and netlist in work and return the netlist."""
+    # Start clean, because the flow's make would keep stages that a changed
+    # configuration or constraint should have redone.
+    for stage in ("results", "logs", "reports", "objects"):
+        shutil.rmtree(work / stage / PLATFORM / DESIGN, ignore_errors=True)
+    for folder in ("drc", "lvs"):
+        shutil.rmtree(work / folder, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
     make(work, "finish", work / "flow.log")
     results, _ = folders(work)
