@@ -132,8 +132,9 @@ failures (RTL and gate)            0         0
 Checks in each run                 53
 ================================== ========= ==========
 
-The flow bench took 2 min 45 s of wall time (3 min 21 s of CPU, two
-threads), and the logic bench 44 s, most of it the flow up to the netlist.
+The flow bench took 2 min 45 s of wall time (3 min 21 s of user CPU, two
+threads), and the logic bench 44 to 54 s over two runs, most of it the
+flow up to the netlist.
 Cell area is 272 um2 (ten cells before buffering) in the 3,600 um2 core.
 
 The deliberate test bug ``tests/faults/trim_reset_zero.patch`` writes the
