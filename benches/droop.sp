@@ -21,6 +21,7 @@ XLDO VSTORE VREF VRAIL 0 0 0 VRAIL NBIAS VCASC 0 labhar_ldo
 set num_threads=1
 save v(VRAIL)
 tran 0.05u 300u 0 0.2u
+wrdata droop.dat v(VRAIL)
 
 * the operating point must be the regulated one
 let rail_before = -1

@@ -75,8 +75,10 @@ foreach load 30u 1u
   echo "load $load: crossover $&f_unity Hz, DC gain $&dc_gain_db dB"
   if $load eq 30u
     let const.pm_heavy_deg = margin
+    wrdata loop_heavy.dat ratio_db ratio_deg
   else
     let const.pm_light_deg = margin
+    wrdata loop_light.dat ratio_db ratio_deg
   end
 end
 
