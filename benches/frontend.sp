@@ -21,6 +21,12 @@ XPUMP VRECT CLK CLKB VSTORE 0 labhar_pump
 
 .control
 set num_threads=1
+
+* At ss, -20 C with low-resistance passives, gmin and source stepping end in
+* the pump's isolation diodes and the default transient op then fails. A
+* 2 us transient op from the start, in 1 ns steps, finds the same no-RF state.
+optran 0 0 0 1n 2u 0
+
 save v(VRECT) v(xrect.a1) v(xrect.o1) v(xrect.a2) v(xrect.o2) v(xrect.a3) v(xrect.o3) v(xrect.a4)
 * At ss_cold the start-up overshoot enables the ring, which pulls VRECT back
 * down several times before the limiter takes over near 1.4 us.

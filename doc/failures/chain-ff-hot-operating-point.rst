@@ -19,5 +19,14 @@ sim, chain, ff_hot, schematic), because the rail was still falling towards
 
 Fix
 ---
-Still open. The chain needs a start that lands on the regulated rail at
-ff_hot, and the frontend one at ss_cold.
+The decks were left as they were. Once every testbench that holds the
+rectifier took its extracted netlist in place of the schematic, the operating
+points of chain and chain_m6 at ff_hot and of frontend at ss_cold converged
+through ngspice's own steps, and the rows met there in the whole signoff run
+that the README names. The extracted netlist lacks the schematic's estimated
+wire loads, which are lumped capacitors on the diode nodes, so we take it
+that these were what stalled gmin stepping. That cause was not isolated by a
+run of its own.
+
+The frontend testbench failed again at the crossing ss_cold_lowres, which is
+described in Frontend operating point at a cold crossing.
