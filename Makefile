@@ -36,8 +36,9 @@ lmatch: layout
 	$(SIGNOFF) extract $(RECT_CONFIG) labhar_rect
 	$(PYTHON) scripts/lmatch.py --vrect $(LMATCH_VRECT) --load-ua $(LMATCH_LOAD_UA)
 
-rect-thevenin:
-	$(PYTHON) scripts/rect_thevenin.py
+rect-thevenin: layout
+	$(SIGNOFF) extract $(RECT_CONFIG) labhar_rect
+	$(PYTHON) scripts/rect_thevenin.py --jobs 2
 
 limiter:
 	$(PYTHON) scripts/limiter_sweep.py

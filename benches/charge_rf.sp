@@ -1,6 +1,8 @@
 LABHAR charge from RF: rectifier, osc, pump, bias, LDO and reset from 0 V on a 100 pF storage node, typical corner
-* Not a signoff bench, so it carries its own models. Run it from build/ with
-* PDK_ROOT set and the kit's .spiceinit copied there: ngspice -b ../benches/charge_rf.sp
+* Not a signoff bench, so it carries its own models. Extract the drawn
+* rectifier first (signoff extract signoff/labhar_rect.toml labhar_rect), then
+* run it from build/ with PDK_ROOT set and the kit's .spiceinit copied there:
+* ngspice -b ../benches/charge_rf.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -9,7 +11,7 @@ LABHAR charge from RF: rectifier, osc, pump, bias, LDO and reset from 0 V on a 1
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .options method=gear reltol=1e-4
 .temp 27
-.include ../ip/labhar_rect.spice
+.include ../build/extracted/labhar_rect.spice
 .include ../ip/labhar_osc.spice
 .include ../ip/labhar_pump.spice
 .include ../ip/labhar_bias.spice

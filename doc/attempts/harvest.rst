@@ -23,15 +23,21 @@ Rectifier at the loaded operating point
 with VRECT held by a source, averages the output current over 200 ns after
 500 ns, and fits a Thevenin source over 0.6 to 0.9 V. The clamp level is where
 the current crosses zero. The script writes ``benches/rect_thevenin.inc``,
-which the charge testbench includes. Schematic:
+which the charge testbench includes. It first ran on the schematic, and the
+testbench now takes the extracted netlist (``build/extracted/labhar_rect.spice``).
+Both fits are below, from ``make rect-thevenin`` on the schematic and then on
+the extracted layout:
 
-=======  ======  ======  ======  ======  ======  ===========  =========
-Corner   0.6 V   0.7 V   0.8 V   0.9 V   Vth     Rth          Clamp
-=======  ======  ======  ======  ======  ======  ===========  =========
-ss_cold  81.2    78.8    76.4    74.0    3.951   41.25 kohm   1.061 V
-tt       96.2    93.5    90.8    88.2    4.218   37.63 kohm   1.041 V
-ff_hot   114.4   111.1   107.9   104.3   4.034   30.01 kohm   1.035 V
-=======  ======  ======  ======  ======  ======  ===========  =========
+=======================  ======  ======  ======  ======  ======  ===========  =========
+Corner                   0.6 V   0.7 V   0.8 V   0.9 V   Vth     Rth          Clamp
+=======================  ======  ======  ======  ======  ======  ===========  =========
+ss_cold, schematic       81.2    78.8    76.4    74.0    3.951   41.25 kohm   1.061 V
+tt, schematic            96.2    93.5    90.8    88.2    4.218   37.63 kohm   1.041 V
+ff_hot, schematic        114.4   111.1   107.9   104.3   4.034   30.01 kohm   1.035 V
+ss_cold, extracted       80.3    77.9    75.4    72.9    3.846   40.38 kohm   1.060 V
+tt, extracted            96.6    93.4    90.5    87.8    3.893   34.13 kohm   1.039 V
+ff_hot, extracted        115.5   111.9   108.6   104.8   3.856   28.18 kohm   1.035 V
+=======================  ======  ======  ======  ======  ======  ===========  =========
 
 Currents are in uA. The rectifier gives the most at ff_hot, so the missing
 current at ff_hot is lost behind VRECT, not in front of it.
@@ -128,12 +134,35 @@ has 30.
 The reset now releases after tens of microseconds rather than 8.8 us at tt,
 because the pump delivers what the loaded rectifier allows.
 
+With the Thevenin fit taken again from the extracted rectifier (table above)
+the charge testbench gave a reset release of 63.5 us at tt and 75.0 us at
+ss_cold, with the storage node passing 2.08 V and a rail peak of 1.261 and
+1.267 V (``signoff sim signoff/labhar.toml charge --corner tt,ss_cold``,
+extracted rectifier as its Thevenin equivalent, other blocks schematic).
+
 ``benches/charge_rf.sp`` starts the real front end from 0 V on a 100 pF
-storage node at tt (RF source, L-match, rectifier, osc, pump, bias, LDO and
-reset comparator, 12 us). It is not a signoff testbench and carries its own
-models. It is run from ``build/`` with PDK_ROOT set and the kit's
-``.spiceinit`` copied there, as ``ngspice -b ../benches/charge_rf.sp``.
-This run has not been made on this revision yet.
+storage node at tt (RF source, L-match, extracted rectifier, osc, pump, bias,
+LDO and reset comparator, 12 us). It is not a signoff testbench and carries
+its own models. It is run from ``build/`` with PDK_ROOT set and the kit's
+``.spiceinit`` copied there, as ``ngspice -b ../benches/charge_rf.sp``, after
+``signoff extract signoff/labhar_rect.toml labhar_rect``. Its run on this
+revision took 40 minutes of CPU on one thread and gave:
+
+=======  =======  =======  =======
+Time     VSTORE   VRECT    NRST
+=======  =======  =======  =======
+3 us     0.659 V
+6 us     0.849 V  0.630 V
+9 us     0.985 V
+12 us    1.113 V  0.647 V  0.4 uV
+=======  =======  =======  =======
+
+VRECT is the mean over the last 0.5 us before each time. The waveform
+shows the storage node rising without a stall from 0 V, the ring running
+from the first microsecond with VRECT between 0.58 and 0.65 V, and NRST held
+low throughout. Over the last 3 us the node still rises by 43 mV/us, about
+4.3 uA into 100 pF besides the bias, the LDO and the 2 uA reset load. The run
+stops well short of release, which the charge testbench and the model cover.
 
 Figures of the other testbenches
 --------------------------------
