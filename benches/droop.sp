@@ -48,8 +48,20 @@ if rail_max lt 0
 end
 let overshoot_mv = 1000*(rail_max - rail_before)
 
+* dip after the load release, against the rail just before it
+let rail_loaded = -1
+meas tran rail_loaded find v(VRAIL) at=199u
+let rail_dip = -1
+meas tran rail_dip min v(VRAIL) from=200u to=300u
+if rail_loaded lt 1.1 or rail_dip lt 0
+  echo "droop: rail not regulated at 30 uA, or the release measure failed"
+  quit 1
+end
+let release_dip_mv = 1000*(rail_loaded - rail_dip)
+
 echo "droop_mv = $&droop_mv"
 echo "overshoot_mv = $&overshoot_mv"
+echo "release_dip_mv = $&release_dip_mv"
 .endc
 
 .end

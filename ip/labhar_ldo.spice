@@ -33,14 +33,15 @@ XCWF fb VSS cparasitic c=10f
 * slew boost
 * The tail current slews the Miller capacitor at about 5 mV/us at ss_cold,
 * but the pump can lift VSTORE at 35 mV/us, and the rail would then follow.
-* XMSP copies the feedback branch against 0.65 of the tail current. Once the
+* XMSP copies the feedback branch against 0.7 of the tail current. Once the
 * rail is about 60 mV high, slew rises and XMBO lifts the pass gate with 8
 * times the tail current. In regulation slew sits near ground and the boost
 * carries no current.
 XMSP slew mirror VSTORE VSTORE sg13_hv_pmos w=1u l=5u ng=1
 * the W/L of XMMD at a quarter of its area, to load the mirror node little
-XMSN slew NBIAS VSS VSS sg13_hv_nmos w=0.65u l=5u ng=1
-* 0.65 of XMTAIL
+XMSN slew NBIAS VSS VSS sg13_hv_nmos w=0.7u l=5u ng=1
+* 0.7 of XMTAIL. At 0.65 the boost fired on a load release and drove the rail
+* 150 to 180 mV low, and weaker boosts let the cold start-up overshoot.
 XMBS boost_src slew boost_tail VSS sg13_hv_nmos w=1u l=1u ng=1
 XMBT boost_tail NBIAS VSS VSS sg13_hv_nmos w=2u l=5u ng=2
 * two XMTAIL units
