@@ -9,7 +9,7 @@ CROSSINGS := crossings/labhar_crossings.toml
 CROSSING_CORNERS := ss_cold_lowres,ff_hot_highres,ff_hot_lowstore,ss_cold_fullstore
 CROSSING_BENCHES := frontend osc pump startup loop droop por
 
-.PHONY: all build gmid layout layout-png chain lmatch rect-thevenin limiter crossings test pytest signoff clean
+.PHONY: all build gmid layout layout-png chain lmatch rect-thevenin limiter crossings test pytest signoff datasheet characteristics clean
 
 all: build chain
 
@@ -67,6 +67,16 @@ trim-flow:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# datasheet plots from signoff sim runs at tt, into doc/img
+datasheet: layout-png
+	$(PYTHON) scripts/datasheet_plots.py
+
+# characteristics table from the folders of a whole signoff run of both configurations,
+# by hand after such a run, e.g. RUN_LABEL="signoff run on a clean clone of revision abc1234"
+characteristics:
+	@test -n "$(RUN_LABEL)" || { echo "characteristics: RUN_LABEL names the signoff run, e.g. RUN_LABEL=\"signoff run on a clean clone of revision abc1234\""; exit 1; }
+	$(PYTHON) scripts/characteristics.py --label "$(RUN_LABEL)"
 
 clean:
 	rm -rf build

@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""Electrical characteristics table from the folders of a whole signoff run."""
+import argparse
+import csv
+import json
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIGS = ["signoff/labhar.toml", "signoff/labhar_rect.toml"]
+SCRIPT = "scripts/characteristics.py"
+COLUMNS = ["Row", "Description", "Min", "Max"]
+
+
+class RunError(Exception):
+    pass
+
+
+# configuration
+
+def read_toml(path):
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RunError(f"cannot read {path}: {error}") from None
+
+
+def read_config(path, root):
+    """Name, corners and rows of a configuration; rows of included files come first."""
+    config = read_toml(path)
+    includes = config.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    corners, rows = [], []
+    for include in includes:
+        included = read_config(root / include, root)
+        corners += included["corners"]
+        rows += included["rows"]
+    corners += [(corner["name"], corner.get("process")) for corner in config.get("corner", [])]
+    source = "specification" if path.name.endswith(".limits.toml") else "project"
+    rows += [dict(row, set=source) for row in config.get("spec", [])]
+    return {"name": config.get("name", path.name.removesuffix(".toml")), "corners": corners, "rows": rows}
+
+
+def row_corners(row, corners):
+    """Corners that a row names; mismatch samples run at the typical corners."""
+    if "corners" in row:
+        return row["corners"]
+    if "samples" in row:
+        return [name for name, process in corners if process == "tt"]
+    return [name for name, _ in corners]
+
+
+# run folder
+
+def read_report(folder):
+    path = folder / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["spec"]["items"]
+        notes = report["checks"]["spec"]["notes"]
+        messages = {item["name"]: item["text"] for item in items}
+    except OSError as error:
+        raise RunError(f"cannot read {path}: {error}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise RunError(f"{path} is not a signoff report with a spec check ({error!r})") from None
+    for note in notes:
+        match = re.match(r"stretch row (\S+), not measured: (.*)", note)
+        if match:
+            messages[match[1]] = match[2]
+    return messages
+
+
+def read_values(folder, corners):
+    """Figures by row and corner, as (where, value, unit, netlist) in the order of the file."""
+    path = folder / "spec" / "values.csv"
+    try:
+        with path.open(newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise RunError(f"cannot read {path}: {error}") from None
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise RunError(f"{path}: the header is not row,where,value,unit,netlist")
+
+    figures = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != 5:
+            raise RunError(f"{path}:{number}: {len(line)} fields, expected 5")
+        row, where, value, unit, netlist = line
+        corner, _, point = where.partition(" ")
+        try:
+            finite = math.isfinite(float(value))
+        except ValueError:
+            finite = False
+        if not finite:
+            raise RunError(f"{path}:{number}: value {value!r} is not a number")
+        if corner not in corners:
+            raise RunError(f"{path}:{number}: corner {corner!r} is not one of {', '.join(corners)}")
+        if not netlist:
+            raise RunError(f"{path}:{number}: no netlist")
+        figures.setdefault(row, {}).setdefault(corner, []).append((point, value, unit, netlist))
+    return figures
+
+
+# table cells
+
+def quantity(value, unit):
+    return f"{value} {unit}".strip()
+
+
+def limit(row, key):
+    if key not in row:
+        return ""
+    return quantity(f"{row[key]:g}", row.get("unit", ""))
+
+
+def figure_cell(points):
+    """One corner's figures: a range over mismatch samples, each value at its point, or one value."""
+    samples = [point for point in points if re.fullmatch(r"sample \d+", point[0])]
+    if samples and len(samples) == len(points):
+        least = min(samples, key=lambda point: float(point[1]))
+        greatest = max(samples, key=lambda point: float(point[1]))
+        return (f"{quantity(least[1], least[2])} to {quantity(greatest[1], greatest[2])} "
+                f"({len(samples)} samples)")
+    if len(points) == 1 and not points[0][0]:
+        return quantity(points[0][1], points[0][2])
+    if any(not point[0] for point in points):
+        raise RunError(f"figures {points} mix a plain corner with points")
+    return ", ".join(f"{quantity(value, unit)} ({where})" for where, value, unit, _ in points)
+
+
+def table_rows(config, messages, figures, label):
+    corners = [name for name, _ in config["corners"]]
+    unknown = sorted(set(figures) - {row["name"] for row in config["rows"]})
+    if unknown:
+        raise RunError(f"the run has figures for rows that {config['name']} does not list: {', '.join(unknown)}")
+
+    rows = []
+    for row in config["rows"]:
+        name = row["name"]
+        measured = figures.get(name, {})
+        if not measured and name not in messages:
+            raise RunError(f"row {name}: the run gives neither a figure nor a message")
+        wanted = row_corners(row, config["corners"])
+        cells = []
+        for corner in corners:
+            if corner in measured:
+                cells.append(figure_cell(measured[corner]))
+            elif corner in wanted:
+                message = messages.get(name, "the run gave no figure at this corner")
+                cells.append(f"not measured: {message}")
+            else:
+                cells.append("n/a")
+        sources = sorted({point[3] for points in measured.values() for point in points})
+        title = f"{name} (stretch)" if row.get("stretch") else name
+        rows.append([title, row.get("about", ""), limit(row, "min"), limit(row, "max"),
+                     *cells, ", ".join(sources), label])
+    return rows
+
+
+# reStructuredText
+
+def cell_text(text):
+    return text.replace("\\", "\\\\").replace("*", "\\*").replace("|", "\\|").replace("`", "\\`")
+
+
+def list_table(caption, header, rows):
+    lines = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        for index, cell in enumerate(row):
+            marker = "* -" if index == 0 else "  -"
+            lines.append(f"   {marker} {cell_text(cell)}".rstrip())
+    return lines
+
+
+def render(tables, label, folders):
+    runs = ", ".join(str(folder) for folder in folders)
+    lines = [f".. Generated by {SCRIPT} from {label} (run folders {runs}). Do not edit.", ""]
+    lines.append("Figures and limits stand side by side as the run gives them. "
+                 "A range is the least and greatest of the mismatch samples, "
+                 "and n/a marks a corner that the row does not name.")
+    for caption, header, rows in tables:
+        lines += [""] + list_table(caption, header, rows)
+    return "\n".join(lines) + "\n"
+
+
+def characteristics(configs, runs, label, root):
+    tables, folders = [], []
+    for config_path in configs:
+        config = read_config(root / config_path, root)
+        folder = runs / config["name"]
+        if not folder.is_dir():
+            raise RunError(f"run folder {folder} is missing")
+        messages = read_report(folder)
+        corners = [name for name, _ in config["corners"]]
+        figures = read_values(folder, corners)
+        rows = table_rows(config, messages, figures, label)
+        header = COLUMNS + corners + ["Source", "Run"]
+        for source in ("specification", "project"):
+            chosen = [cells for cells, row in zip(rows, config["rows"]) if row["set"] == source]
+            if chosen:
+                tables.append((f"{config['name']}, {source} rows", header, chosen))
+        folders.append(folder)
+    return tables, folders
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--label", required=True, help="the run, e.g. 'signoff run on a clean clone of revision abc1234'")
+    parser.add_argument("--runs", default="build/signoff", help="folder holding one run folder per configuration")
+    parser.add_argument("--config", action="append", help="configuration (default: both of LABHAR)")
+    parser.add_argument("--out", default="doc/characteristics.rst")
+    arguments = parser.parse_args()
+
+    runs = pathlib.Path(arguments.runs)
+    try:
+        tables, folders = characteristics(arguments.config or CONFIGS, runs, arguments.label, ROOT)
+    except RunError as error:
+        print(f"characteristics: {error}", file=sys.stderr)
+        return 1
+    out = pathlib.Path(arguments.out)
+    out.write_text(render(tables, arguments.label, folders))
+    print(f"characteristics: wrote {out} from {', '.join(str(folder) for folder in folders)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

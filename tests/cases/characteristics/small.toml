@@ -1,0 +1,18 @@
+include = "tests/cases/characteristics/small.limits.toml"
+name = "small"
+
+[[spec]]
+name = "reset_rise_late_vref"
+figure = "por_vref.v_rise"
+min = 1.92
+max = 2.08
+unit = "V"
+about = "Storage voltage at which the reset releases when VREF arrives with the node already at vref_at"
+at = {vref_at = [1.2, 1.8]}
+
+[[spec]]
+name = "model_agree"
+figure = "model.i_store_err_pct"
+max = 20
+unit = "%"
+about = "Model against transistors, net storage charging current at 2.0 V"
