@@ -73,11 +73,15 @@ def simulate(bench, out, extra=()):
     command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--out", str(relative(out)), *extra]
     print("datasheet_plots: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    log = out.parent / f"{out.name}.log"
+    log.write_text(result.stdout + result.stderr)
+
+    # signoff sim exits 1 for a missed row too, which is still a figure to plot,
+    # so only a row that went unmeasured or another exit status stops the plot
+    unmeasured = re.search(r"^row \S+, not measured", result.stdout, re.MULTILINE)
+    if result.returncode not in (0, 1) or unmeasured:
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-8:])
-        raise PlotError(f"signoff sim {bench} exited {result.returncode}, log in "
-                        f"{relative(out.parent / (out.name + '.log'))}:\n{tail}")
+        raise PlotError(f"signoff sim {bench} exited {result.returncode}, log in {relative(log)}:\n{tail}")
     return result.stdout
 
 

@@ -116,9 +116,10 @@ corner while designing.
 
 `make datasheet` runs the model_charge, store, droop and loop benches at tt,
 each into its own folder under `build/datasheet/`, and draws the datasheet's
-plots into `doc/img/` beside the rectifier's layout. The store sweep takes
-about half an hour on two cores. After a whole `make signoff`, `make
-characteristics RUN_LABEL="signoff run on a clean clone of revision abc1234"`
+plots into `doc/img/` beside the rectifier's layout. It takes about 40 minutes
+of wall time, nearly all of it the store sweep on two cores. After a whole
+`make signoff`, the command
+`make characteristics RUN_LABEL="signoff run on a clean clone of revision abc1234"`
 writes `doc/characteristics.rst` from the run folders in `build/signoff/`,
 and the file is committed with the plots.
 
