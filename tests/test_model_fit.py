@@ -1,0 +1,118 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from labhar import model_fit
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_figures_read_from_log():
+    log = "Circuit: x\niout_ua = 93.46\niin_ua = -12.5\nother = 3\n"
+    assert model_fit.read_figures(log, ["iout_ua", "iin_ua"]) == {"iout_ua": 93.46, "iin_ua": -12.5}
+
+
+def test_missing_garbled_or_repeated_figure_fails():
+    with pytest.raises(ValueError):
+        model_fit.read_figures("Error: timestep too small\n", ["iout_ua"])
+    with pytest.raises(ValueError):
+        model_fit.read_figures("iout_ua = 9.3.1\n", ["iout_ua"])
+    with pytest.raises(ValueError):
+        model_fit.read_figures("iout_ua = nan\n", ["iout_ua"])
+    with pytest.raises(ValueError):
+        model_fit.read_figures("iout_ua = 1\niout_ua = 2\n", ["iout_ua"])
+
+
+def test_thevenin_recovers_source():
+    # 3.9 V behind 40 kohm
+    levels = [0.6, 0.9]
+    vth, rth = model_fit.thevenin(levels, [(3.9 - v) / 40e3 * 1e6 for v in levels])
+    assert vth == pytest.approx(3.9)
+    assert rth == pytest.approx(40e3)
+
+
+def test_thevenin_refuses_rising_current():
+    with pytest.raises(ValueError):
+        model_fit.thevenin([0.6, 0.9], [80.0, 90.0])
+
+
+def test_clamp_from_resistive_knee():
+    # 2 uA leak, then 40 ohm above a 1.04 V knee
+    volts = np.arange(0.6, 1.1501, 0.005)
+    shunt = 2 + np.maximum(volts - 1.04, 0) / 40 * 1e6
+    leak, knee, resistance = model_fit.clamp(volts, shunt)
+    assert leak == pytest.approx(2)
+    assert resistance == pytest.approx(40, rel=0.02)
+    assert knee == pytest.approx(1.04, abs=1e-3)
+
+
+def test_clamp_without_knee_fails():
+    volts = np.arange(0.6, 1.15, 0.01)
+    with pytest.raises(ValueError):
+        model_fit.clamp(volts, np.full_like(volts, 3.0))
+
+
+def test_pump_level_recovers_converter():
+    # Voc 2.2 V, 20 kohm, gain 3.2, 15 uA of its own
+    points = []
+    for vstore in (0.8, 2.0):
+        iout = (2.2 - vstore) / 20e3 * 1e6
+        points.append((vstore, iout, 3.2 * iout + 15))
+    voc, rout, gain, iq = model_fit.pump_level(points)
+    assert (voc, rout, gain, iq) == pytest.approx((2.2, 20e3, 3.2, 15))
+    # same in the other order
+    assert model_fit.pump_level(points[::-1]) == pytest.approx((2.2, 20e3, 3.2, 15))
+
+
+def test_pump_output_rising_with_storage_fails():
+    with pytest.raises(ValueError):
+        model_fit.pump_level([(0.8, 10.0, 40.0), (2.0, 30.0, 100.0)])
+
+
+def test_supply_figures_from_ramp():
+    figures = model_fit.supply_figures(CASES / "model_supply.dat", (440e-6, 500e-6), (0.5, 1.0, 1.5, 1.9))
+    assert figures["rail_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["ldo_iq_ua"] == pytest.approx(1.0, abs=0.01)
+    assert figures["dropout_v"] == pytest.approx(0.3, abs=0.02)
+    assert figures["side_ua"] == pytest.approx([0.25, 0.5, 0.75, 0.95], abs=0.01)
+    assert figures["v_rise"] == pytest.approx(2.0, abs=0.01)
+    assert figures["v_fall"] == pytest.approx(1.7, abs=0.01)
+
+
+def test_truncated_supply_file_fails(tmp_path):
+    text = (CASES / "model_supply.dat").read_text().splitlines()
+    broken = tmp_path / "supply.dat"
+    broken.write_text("\n".join(text[:5] + [text[5][:20]]) + "\n")
+    with pytest.raises(ValueError):
+        model_fit.supply_figures(broken, (440e-6, 500e-6), (0.5, 1.0))
+    with pytest.raises(ValueError):
+        model_fit.supply_figures(tmp_path / "absent.dat", (440e-6, 500e-6), (0.5, 1.0))
+
+
+def test_charge_record_read():
+    released = "released = 1\nvstore_v = 2.00100\nt_end_us = 812.5\nt_release_us = 812.5\n"
+    assert model_fit.read_charge(released)["t_release_us"] == pytest.approx(812.5)
+    stalled = "released = 0\nvstore_v = 1.91\nt_end_us = 20000\n"
+    record = model_fit.read_charge(stalled)
+    assert record["t_release_us"] is None
+    assert record["vstore_v"] == pytest.approx(1.91)
+
+
+def test_charge_record_without_release_time_fails():
+    with pytest.raises(ValueError):
+        model_fit.read_charge("released = 1\nvstore_v = 2.0\nt_end_us = 900\n")
+    with pytest.raises(ValueError):
+        model_fit.read_charge("vvp: error\n")
+
+
+def test_error_is_relative_to_the_transistors():
+    assert model_fit.error_pct(12.0, 10.0) == pytest.approx(20.0)
+    assert model_fit.error_pct(10.0, 12.0) == pytest.approx(100 * 2 / 12)
+    # a model with the wrong sign is far off, not close
+    assert model_fit.error_pct(-8.0, 8.0) == pytest.approx(200.0)
+
+
+def test_error_against_zero_fails():
+    with pytest.raises(ValueError):
+        model_fit.error_pct(1.0, 0.0)
