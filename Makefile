@@ -9,7 +9,7 @@ CROSSINGS := crossings/labhar_crossings.toml
 CROSSING_CORNERS := ss_cold_lowres,ff_hot_highres,ff_hot_lowstore,ss_cold_fullstore
 CROSSING_BENCHES := frontend osc pump startup loop droop por
 
-.PHONY: all build gmid layout layout-png chain lmatch rect-thevenin limiter crossings test pytest signoff clean
+.PHONY: all build gmid layout layout-png chain lmatch rect-thevenin limiter model model-charge crossings test pytest signoff clean
 
 all: build chain
 
@@ -41,6 +41,14 @@ rect-thevenin:
 
 limiter:
 	$(PYTHON) scripts/limiter_sweep.py
+
+# chain model against the transistors at 2.0 V, typical corner
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
+
+# charge-up record from 0 V at every corner, traced in each run folder's charge.csv
+model-charge: build
+	$(SIGNOFF) sim $(CONFIG) model_charge --corner tt,ss_cold,ff_hot -j 3 --out build/model_charge
 
 test: pytest signoff
 

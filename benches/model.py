@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 from labhar import model_fit  # noqa: E402
 
 RECT_LEVELS = (0.6, 0.9)
+LIMITER_RAMP_START_US = 4.0
+LIMITER_RAMP_END_US = 30.0
 PUMP_LEVELS = (0.5, 0.6, 0.7, 0.8, 0.9)
 # storage node at these multiples of VRECT, both below the ring's stop ratio
 PUMP_STORE_RATIOS = (1.0, 2.5)
@@ -54,25 +56,38 @@ echo "iout_ua = $&iout"
 .end
 """
 
-LIMITER = """LABHAR model: limiter with no RF, VRECT swept by a source
+LIMITER = """LABHAR model: limiter with no RF, VRECT stepped and then ramped by a source
 {head}.include {root}/benches/lmatch.inc
 Vrf src 0 0
 XMATCH src RFIN lmatch
 Vref vref_src 0 0.6
 Rref vref_src VREF 10k
-Vhold VRECT 0 dc 0.8 ac 1
+* step for the capacitance, plateau at 0.8 V for the leak, then 5 mV/us
+* above 1 V because the clamp's amplifier lags a faster ramp by over 10 mV
+Vhold VRECT 0 PWL(0 0.6 1u 0.6 1.01u 0.7 1.5u 0.8 3u 0.8 4u 1.0 {ramp_end_us}u 1.13)
 XRECT RFIN VRECT VREF 0 labhar_rect
 
+* A DC sweep fails its operating points at ss_cold, where the diode nodes
+* float on leakage alone, so the limiter is swept in a transient.
 .control
 set num_threads=1
-dc Vhold 0.6 1.15 0.005
+save v(VRECT) i(Vhold)
+tran 2n {ramp_end_us}u 0 10n
 let ishunt = -i(Vhold)*1e6
-wrdata limiter.dat ishunt
-op
-ac lin 1 1meg 1meg
-let crect = imag(-i(Vhold))/(2*pi*1e6)*1e12
-print crect
+let charge = 1
+let before = -1
+let leak = -1
+meas tran charge integ ishunt from=0.995u to=1.03u
+meas tran before avg ishunt from=0.5u to=0.99u
+meas tran leak avg ishunt from=2.5u to=3u
+if charge > 0.5 | before < -0.5 | leak < -0.5
+  echo "error: the step measures did not run"
+  quit 1
+end
+let crect = (charge - before*35n)/0.1*1e6
 echo "crect_pf = $&crect"
+echo "leak_ua = $&leak"
+wrdata limiter.dat v(VRECT) ishunt
 .endc
 .end
 """
@@ -290,9 +305,11 @@ class Bench:
         for level in RECT_LEVELS:
             text = RECT.format(head=self.head, root=ROOT, level=level)
             currents.append(self.spice(f"rect_{level:.2f}", text, ["iout_ua"])["iout_ua"])
-        figures = self.spice("limiter", LIMITER.format(head=self.head, root=ROOT), ["crect_pf"])
-        volts, shunt = model_fit.read_sweep(self.work / "limiter.dat")
-        return currents, volts, shunt, figures["crect_pf"]
+        text = LIMITER.format(head=self.head, root=ROOT, ramp_end_us=LIMITER_RAMP_END_US)
+        figures = self.spice("limiter", text, ["crect_pf", "leak_ua"])
+        volts, shunt = model_fit.limiter_curve(self.work / "limiter.dat", figures["crect_pf"],
+                                               LIMITER_RAMP_START_US)
+        return currents, volts, shunt, figures
 
     def pump(self):
         table = []
@@ -356,13 +373,14 @@ def main():
     wall = time.time()
 
     # block characterisation
-    rect_currents, volts, shunt, crect_pf = bench.rectifier()
+    rect_currents, volts, shunt, limiter = bench.rectifier()
     pump_table, pump_off = bench.pump()
     enable = bench.enable()
     supply = bench.supply()
-    params = model_fit.chain_params(RECT_LEVELS, rect_currents, volts, shunt, crect_pf,
+    params = model_fit.chain_params(RECT_LEVELS, rect_currents, volts, shunt, limiter["crect_pf"],
                                     pump_table, pump_off, enable, V_HOLD, supply)
     (work / "labhar_chain_params.svh").write_text(model_fit.params_include(params))
+    print(f"limit_leak_ua = {limiter['leak_ua']:.4g}")
     for name, value in params.scalars.items():
         print(f"{name.lower()} = {value:.6g}")
 

@@ -10,7 +10,6 @@ _FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # limiter clamp, between these shunt currents (uA)
 CLAMP_LOW_UA = 25.0
 CLAMP_HIGH_UA = 500.0
-LEAK_LEVEL_V = 0.8
 
 
 def read_figures(text, names):
@@ -49,9 +48,19 @@ def read_columns(path, vectors):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(vectors)]
 
 
-def read_sweep(path):
-    scale, (values,) = read_columns(path, 1)
-    return scale, values
+def limiter_curve(path, crect_pf, start_us):
+    """Shunt current (uA) against VRECT from a rising ramp that starts at start_us,
+    less the displacement current of the rectifier's output capacitance."""
+    time, (vrect, current_ua) = read_columns(path, 2)
+    ramp = time >= start_us * 1e-6
+    time, vrect, current_ua = time[ramp], vrect[ramp], current_ua[ramp]
+    if time.size < 3:
+        raise ValueError("the limiter ramp holds too few samples")
+    slope = np.gradient(vrect, time)
+    shunt = current_ua - crect_pf * 1e-12 * slope * 1e6
+    highest = np.maximum.accumulate(np.concatenate(([-np.inf], vrect[:-1])))
+    rising = vrect > highest
+    return vrect[rising], shunt[rising]
 
 
 def line_fit(x, y):
@@ -84,19 +93,15 @@ def crossing(x, y, level):
 
 
 def clamp(volts, shunt_ua):
-    """Limiter as a leak at the operating level and a resistive clamp above its knee.
-
-    Returns the leak (uA), the knee (V) and the clamp resistance (ohm).
-    """
+    """Limiter as a resistive clamp above its knee: returns the knee (V) and the resistance (ohm)."""
     volts = np.asarray(volts, dtype=float)
     shunt_ua = np.asarray(shunt_ua, dtype=float)
-    if volts.size < 3 or np.any(np.diff(volts) <= 0):
+    if volts.size < 3 or volts.shape != shunt_ua.shape or np.any(np.diff(volts) <= 0):
         raise ValueError("the limiter sweep must rise in VRECT")
     v_low = crossing(volts, shunt_ua, CLAMP_LOW_UA)
     v_high = crossing(volts, shunt_ua, CLAMP_HIGH_UA)
     resistance = (v_high - v_low) / ((CLAMP_HIGH_UA - CLAMP_LOW_UA) * 1e-6)
-    leak = float(np.interp(LEAK_LEVEL_V, volts, shunt_ua))
-    return leak, v_low - CLAMP_LOW_UA * 1e-6 * resistance, resistance
+    return v_low - CLAMP_LOW_UA * 1e-6 * resistance, resistance
 
 
 def pump_level(points):
@@ -174,10 +179,9 @@ class ChainParams:
 
 def chain_params(rect_levels, rect_currents, volts, shunt, crect_pf,
                  pump_table, pump_off, enable, v_hold, supply):
-    leak, knee, r_clamp = clamp(volts, shunt)
-    # the held runs carry the shunt's own draw, which the limiter term gives back
-    diodes = [i + float(np.interp(v, volts, shunt)) for v, i in zip(rect_levels, rect_currents)]
-    vth, rth = thevenin(rect_levels, diodes)
+    # The held runs already carry the shunt's draw below its knee.
+    knee, r_clamp = clamp(volts, shunt)
+    vth, rth = thevenin(rect_levels, rect_currents)
     if crect_pf <= 0:
         raise ValueError("the rectifier's output capacitance must be positive")
 
@@ -202,7 +206,6 @@ def chain_params(rect_levels, rect_currents, volts, shunt, crect_pf,
         "RECT_VTH_V": vth,
         "RECT_RTH_KOHM": rth / 1e3,
         "RECT_C_PF": crect_pf,
-        "LIMIT_LEAK_UA": leak,
         "LIMIT_KNEE_V": knee,
         "LIMIT_R_KOHM": r_clamp / 1e3,
         "PUMP_OFF_G_US": -pump_off["iout_ua"] / v_hold,

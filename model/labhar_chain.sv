@@ -90,8 +90,7 @@ module labhar_chain #(
 
     // rectifier and limiter
     irect_ua = 1e3 * (RECT_VTH_V - vrect) / RECT_RTH_KOHM;
-    ilimit_ua = LIMIT_LEAK_UA;
-    if (vrect > LIMIT_KNEE_V) ilimit_ua += 1e3 * (vrect - LIMIT_KNEE_V) / LIMIT_R_KOHM;
+    ilimit_ua = vrect > LIMIT_KNEE_V ? 1e3 * (vrect - LIMIT_KNEE_V) / LIMIT_R_KOHM : 0.0;
 
     // enable comparator with hysteresis
     if (ring && vrect < RING_STOP_RATIO * vstore) ring = 1'b0;

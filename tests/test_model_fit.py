@@ -38,19 +38,33 @@ def test_thevenin_refuses_rising_current():
 
 
 def test_clamp_from_resistive_knee():
-    # 2 uA leak, then 40 ohm above a 1.04 V knee
-    volts = np.arange(0.6, 1.1501, 0.005)
+    # 2 uA below a 1.04 V knee, then 40 ohm
+    volts = np.arange(1.0, 1.1301, 0.001)
     shunt = 2 + np.maximum(volts - 1.04, 0) / 40 * 1e6
-    leak, knee, resistance = model_fit.clamp(volts, shunt)
-    assert leak == pytest.approx(2)
-    assert resistance == pytest.approx(40, rel=0.02)
-    assert knee == pytest.approx(1.04, abs=1e-3)
+    knee, resistance = model_fit.clamp(volts, shunt)
+    assert resistance == pytest.approx(40, rel=0.01)
+    assert knee == pytest.approx(1.04 - 2e-6 * 40, abs=2e-5)
 
 
 def test_clamp_without_knee_fails():
-    volts = np.arange(0.6, 1.15, 0.01)
+    volts = np.arange(1.0, 1.13, 0.001)
     with pytest.raises(ValueError):
         model_fit.clamp(volts, np.full_like(volts, 3.0))
+    with pytest.raises(ValueError):
+        model_fit.clamp(volts[::-1], 2 + np.maximum(volts[::-1] - 1.04, 0) / 40 * 1e6)
+
+
+def test_limiter_curve_removes_displacement(tmp_path):
+    # 25 pF on a 5 mV/us ramp carries 0.125 uA, beside 3 uA of shunt
+    time = np.arange(0, 30e-6, 10e-9)
+    vrect = np.where(time < 4e-6, 0.8, 1.0 + 5e3 * (time - 4e-6))
+    current = 3 + 25e-12 * np.gradient(vrect, time) * 1e6
+    path = tmp_path / "limiter.dat"
+    np.savetxt(path, np.column_stack([time, vrect, time, current]))
+    volts, shunt = model_fit.limiter_curve(path, 25.0, 4.0)
+    assert volts[0] >= 1.0
+    assert np.all(np.diff(volts) > 0)
+    assert shunt[5:-5] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_pump_level_recovers_converter():
