@@ -46,7 +46,7 @@ limiter:
 model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
 
-# charge-up record from 0 V at every corner, traced in each run folder's charge.csv
+# charge-up record from 0 V at every corner, traced in each run folder's charge.dat
 model-charge: build
 	$(SIGNOFF) sim $(CONFIG) model_charge --corner tt,ss_cold,ff_hot -j 3 --out build/model_charge
 

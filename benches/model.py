@@ -16,10 +16,14 @@ RECT_LEVELS = (0.6, 0.9)
 LIMITER_RAMP_START_US = 4.0
 LIMITER_RAMP_END_US = 30.0
 PUMP_LEVELS = (0.5, 0.6, 0.7, 0.8, 0.9)
-# storage node at these multiples of VRECT, both below the ring's stop ratio
-PUMP_STORE_RATIOS = (1.0, 2.5)
+# The upper storage level sits this far inside the enable's start level.
+PUMP_START_MARGIN = 0.95
+PUMP_SETTLE_NS = 1000
+PUMP_STOP_NS = 3000
 PUMP_OFF = (0.6, 2.0)
 V_HOLD = 2.0
+# the store row's level, which the node must pass after the release
+V_PAST = 2.1
 SUPPLY_LEVELS = (0.5, 1.0, 1.5, 1.9, 2.3)
 SUPPLY_PLATEAU = (440e-6, 500e-6)
 
@@ -93,7 +97,9 @@ wrdata limiter.dat v(VRECT) ishunt
 """
 
 PUMP = """LABHAR model: osc and pump, VRECT held at {vrect} V and VSTORE at {vstore} V
-{head}Vrect VRECT 0 {vrect}
+{head}* VRECT rises from 0 V as in the product, because a ring started from its
+* operating point can sit on its balance point for the whole run
+Vrect VRECT 0 PWL(0 0 50n {vrect})
 Vstore VSTORE 0 {vstore}
 XOSC VRECT VSTORE CLK CLKB 0 labhar_osc
 XPUMP VRECT CLK CLKB VSTORE 0 labhar_pump
@@ -107,10 +113,18 @@ tran 0.2n {stop_ns}n 0 1n
 let half = {vrect}/2
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(CLK)=half rise=1 from=400n
+meas tran t_first when v(CLK)=half rise=1 from={settle_ns}n
 meas tran t_last when v(CLK)=half rise=last
+
+* A ring that does not start at a low level gives the model its minimum
+* supply rather than a failed run.
+if t_first < 0
+  echo "ring_runs = 0"
+  quit 0
+end
+echo "ring_runs = 1"
 let span = 0
-if t_first > 0 & t_last > t_first
+if t_last > t_first
   let span = t_last - t_first
   let charge_out = 1
   let charge_in = 1
@@ -121,33 +135,49 @@ if t_first > 0 & t_last > t_first
     quit 1
   end
 end
-{average}
-.endc
-.end
-"""
-
-PUMP_ON_AVERAGE = """if span < 300n
-  echo "error: fewer than 300 ns of clock after settling"
+if span < {min_span_ns}n
+  echo "error: the clock runs for under half the window after settling"
   quit 1
 end
 let iout = charge_out/span*1e6
 let iin = -charge_in/span*1e6
 echo "iout_ua = $&iout"
 echo "iin_ua = $&iin"
+.endc
+.end
 """
 
-PUMP_OFF_AVERAGE = """if span > 0
+PUMP_STOPPED = """LABHAR model: osc and pump, VRECT held at {vrect} V below the ring's stop level, VSTORE at {vstore} V
+{head}Vrect VRECT 0 {vrect}
+Vstore VSTORE 0 {vstore}
+XOSC VRECT VSTORE CLK CLKB 0 labhar_osc
+XPUMP VRECT CLK CLKB VSTORE 0 labhar_pump
+
+.control
+set num_threads=1
+save v(CLK) i(Vrect) i(Vstore)
+tran 0.2n {stop_ns}n 0 1n
+
+let clock_swing = -1
+let iout = 1
+let iin = 1
+meas tran clock_swing pp v(CLK) from=400n to={stop_ns}n
+meas tran iout avg i(Vstore) from=400n to={stop_ns}n
+meas tran iin avg i(Vrect) from=400n to={stop_ns}n
+if clock_swing < 0 | iout > 0.5 | iin > 0.5
+  echo "error: a measure did not run"
+  quit 1
+end
+if clock_swing > 0.5*{vrect}
   echo "error: the ring runs with VRECT below its stop level"
   quit 1
 end
-let iout = 1
-let iin = 1
-meas tran iout avg i(Vstore) from=400n to={stop_ns}n
-meas tran iin avg i(Vrect) from=400n to={stop_ns}n
 let iout = iout*1e6
 let iin = -iin*1e6
 echo "iout_ua = $&iout"
 echo "iin_ua = $&iin"
+.endc
+.end
 """
 
 ENABLE = """LABHAR model: enable comparator, VRECT ramped down and up with VSTORE held at {vstore} V
@@ -234,8 +264,9 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 
 .control
 set num_threads=1
-save v(VRAIL) v(NRST) v(xcore.VRECT) v(xcore.CLK) i(Vhold)
+save v(VRAIL) v(NRST) v(xcore.VRECT) v(xcore.CLK) v(xcore.xosc.en) i(Vhold)
 tran 50p 3.5u 0 50p
+wrdata reference.dat v(xcore.VRECT) v(xcore.CLK) v(xcore.xosc.en) i(Vhold)
 
 let vrect_mid = 0.5*v(xcore.VRECT)[length(time) - 1]
 let t_first = -1
@@ -289,7 +320,7 @@ class Bench:
         self.head = HEAD.format(header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"])
 
-    def spice(self, name, text, names):
+    def spice(self, name, text):
         deck = self.work / f"{name}.sp"
         deck.write_text(text)
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work,
@@ -298,48 +329,60 @@ class Bench:
         (self.work / f"{name}.log").write_text(log)
         if run.returncode != 0:
             raise RuntimeError(f"ngspice failed in {name}; see {name}.log")
-        return model_fit.read_figures(log, names)
+        return log
+
+    def figures(self, name, text, names):
+        return model_fit.read_figures(self.spice(name, text), names)
 
     def rectifier(self):
         currents = []
         for level in RECT_LEVELS:
             text = RECT.format(head=self.head, root=ROOT, level=level)
-            currents.append(self.spice(f"rect_{level:.2f}", text, ["iout_ua"])["iout_ua"])
+            currents.append(self.figures(f"rect_{level:.2f}", text, ["iout_ua"])["iout_ua"])
         text = LIMITER.format(head=self.head, root=ROOT, ramp_end_us=LIMITER_RAMP_END_US)
-        figures = self.spice("limiter", text, ["crect_pf", "leak_ua"])
+        figures = self.figures("limiter", text, ["crect_pf", "leak_ua"])
         volts, shunt = model_fit.limiter_curve(self.work / "limiter.dat", figures["crect_pf"],
                                                LIMITER_RAMP_START_US)
         return currents, volts, shunt, figures
 
-    def pump(self):
-        table = []
+    def pump(self, start_ratio):
+        table, stopped = [], []
         for vrect in PUMP_LEVELS:
             points = []
-            for ratio in PUMP_STORE_RATIOS:
-                vstore = round(ratio * vrect, 3)
-                stop_ns = 1200 if vrect >= 0.6 else 2000
-                text = PUMP.format(head=self.head, vrect=vrect, vstore=vstore, stop_ns=stop_ns,
-                                   average=PUMP_ON_AVERAGE)
-                figures = self.spice(f"pump_{vrect:.2f}_{vstore:.2f}", text, ["iout_ua", "iin_ua"])
+            for vstore in (vrect, round(PUMP_START_MARGIN * vrect / start_ratio, 3)):
+                name = f"pump_{vrect:.2f}_{vstore:.2f}"
+                text = PUMP.format(head=self.head, vrect=vrect, vstore=vstore,
+                                   settle_ns=PUMP_SETTLE_NS, stop_ns=PUMP_STOP_NS,
+                                   min_span_ns=(PUMP_STOP_NS - PUMP_SETTLE_NS) // 2)
+                log = self.spice(name, text)
+                if model_fit.read_figures(log, ["ring_runs"])["ring_runs"] == 0:
+                    break
+                figures = model_fit.read_figures(log, ["iout_ua", "iin_ua"])
                 points.append((vstore, figures["iout_ua"], figures["iin_ua"]))
-            table.append((vrect, points))
+
+            # A ring that starts only with the storage node low is taken as stopped
+            # at this level, so the model never runs it where the transistors did not.
+            if len(points) == 2:
+                table.append((vrect, points))
+            else:
+                stopped.append(vrect)
+
         vrect, vstore = PUMP_OFF
-        text = PUMP.format(head=self.head, vrect=vrect, vstore=vstore, stop_ns=800,
-                           average=PUMP_OFF_AVERAGE.format(stop_ns=800))
-        off = self.spice("pump_off", text, ["iout_ua", "iin_ua"])
-        return table, off
+        text = PUMP_STOPPED.format(head=self.head, vrect=vrect, vstore=vstore, stop_ns=800)
+        off = model_fit.read_figures(self.spice("pump_off", text), ["iout_ua", "iin_ua"])
+        return table, stopped, off
 
     def enable(self):
         text = ENABLE.format(head=self.head, vstore=V_HOLD, high=0.9, low=0.65)
-        return self.spice("enable", text, ["v_stop", "v_start"])
+        return self.figures("enable", text, ["v_stop", "v_start"])
 
     def supply(self):
-        self.spice("supply", SUPPLY.format(head=self.head), ["supply_done"])
+        self.figures("supply", SUPPLY.format(head=self.head), ["supply_done"])
         return model_fit.supply_figures(self.work / "supply.dat", SUPPLY_PLATEAU, SUPPLY_LEVELS)
 
     def reference(self):
         text = REFERENCE.format(head=self.head, root=ROOT, v_hold=V_HOLD)
-        return self.spice("reference", text, ["i_store_ua", "ref_vrect_v", "ref_rail_v", "ref_nrst_v"])
+        return self.figures("reference", text, ["i_store_ua", "ref_vrect_v", "ref_rail_v", "ref_nrst_v"])
 
     def icarus(self, mode):
         params = self.work / "labhar_chain_params.svh"
@@ -354,7 +397,8 @@ class Bench:
         (self.work / "iverilog.log").write_text(build.stdout + build.stderr)
         if build.returncode != 0:
             raise RuntimeError("iverilog failed; see iverilog.log")
-        run = subprocess.run(["vvp", "-n", str(binary), f"+mode={mode}", f"+vhold={V_HOLD}"],
+        run = subprocess.run(["vvp", "-n", str(binary), f"+mode={mode}", f"+vhold={V_HOLD}",
+                              f"+vpast={V_PAST}"],
                              cwd=self.work, capture_output=True, text=True)
         log = run.stdout + run.stderr
         (self.work / f"model_{mode}.log").write_text(log)
@@ -365,8 +409,8 @@ class Bench:
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--no-reference", action="store_true",
-                        help="block runs and the model only")
+    parser.add_argument("mode", choices=("agree", "charge"),
+                        help="agree: model and transistors at 2.0 V; charge: the model's charge-up")
     args = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     bench = Bench(work)
@@ -374,41 +418,53 @@ def main():
 
     # block characterisation
     rect_currents, volts, shunt, limiter = bench.rectifier()
-    pump_table, pump_off = bench.pump()
     enable = bench.enable()
+    pump_table, pump_stopped, pump_off = bench.pump(enable["v_start"] / V_HOLD)
     supply = bench.supply()
     params = model_fit.chain_params(RECT_LEVELS, rect_currents, volts, shunt, limiter["crect_pf"],
-                                    pump_table, pump_off, enable, V_HOLD, supply)
+                                    pump_table, pump_stopped, pump_off, enable, V_HOLD, supply)
     (work / "labhar_chain_params.svh").write_text(model_fit.params_include(params))
     print(f"limit_leak_ua = {limiter['leak_ua']:.4g}")
     for name, value in params.scalars.items():
         print(f"{name.lower()} = {value:.6g}")
 
-    # model
-    charge = model_fit.read_charge(bench.icarus("charge"))
-    held = model_fit.read_figures(bench.icarus("hold"), ["i_store_ua"])["i_store_ua"]
-    print(f"model_i_store_ua = {held:.4f}")
-    print(f"model_vstore_end_v = {charge['vstore_v']:.4f}")
-    if charge["t_release_us"] is None:
-        print(f"the reset never released: the node reached {charge['vstore_v']:.4f} V "
-              f"after {charge['t_end_us']:.1f} us")
-    else:
-        print(f"t_release_us = {charge['t_release_us']:.2f}")
+    # model with the storage node held
+    at_hold = model_fit.read_figures(bench.icarus("hold"), ["i_store_ua", "vrect_v", "ring_duty"])
+    print(f"model_vrect_v = {at_hold['vrect_v']:.4f}")
+    print(f"model_ring_duty = {at_hold['ring_duty']:.4f}")
+    print(f"model_i_store_ua = {at_hold['i_store_ua']:.4f}")
 
-    # transistor reference
-    if not args.no_reference:
+    failure = None
+    if args.mode == "charge":
+        charge = model_fit.read_charge(bench.icarus("charge"))
+        model_fit.read_trace(work / "charge.dat")
+        print(f"model_vstore_end_v = {charge['vstore_v']:.4f}")
+        if charge["t_release_us"] is None:
+            failure = (f"the storage node reached only {charge['vstore_v']:.4f} V in "
+                       f"{charge['t_end_us']:.0f} us, below the rising reset threshold of "
+                       f"{params.scalars['RESET_RISE_V']:.4f} V")
+        elif not charge["held"]:
+            failure = (f"the reset released at {charge['t_release_us']:.1f} us, but with the MCU "
+                       f"running the node was at {charge['vstore_v']:.4f} V at "
+                       f"{charge['t_end_us']:.1f} us and never passed {V_PAST} V")
+        else:
+            print(f"t_release_us = {charge['t_release_us']:.2f}")
+        if failure:
+            print(f"vstore_reached_v = {charge['vstore_v']:.4f}")
+    else:
         reference = bench.reference()
         print(f"ref_vrect_v = {reference['ref_vrect_v']:.4f}")
+        print(f"ref_rail_v = {reference['ref_rail_v']:.4f}")
         print(f"ref_nrst_v = {reference['ref_nrst_v']:.4f}")
         print(f"ref_i_store_ua = {reference['i_store_ua']:.4f}")
-        error = model_fit.error_pct(held, reference["i_store_ua"])
+        error = model_fit.error_pct(at_hold["i_store_ua"], reference["i_store_ua"])
         print(f"i_store_err_pct = {error:.3f}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
-    if charge["t_release_us"] is None:
-        sys.exit("error: the model's storage node never reached the rising reset threshold")
+    if failure:
+        sys.exit(f"error: {failure}, so t_release_us has no value")
 
 
 if __name__ == "__main__":

@@ -177,8 +177,18 @@ class ChainParams:
     tables: dict = field(default_factory=dict)
 
 
+def ring_minimum(running, stopped):
+    """Lowest VRECT level at which the ring ran, checking that it ran at every level above."""
+    if len(running) < 2:
+        raise ValueError("the ring must run at two or more VRECT levels")
+    lowest = min(running)
+    if any(level > lowest for level in stopped):
+        raise ValueError("the ring stopped at a VRECT level above one where it ran")
+    return lowest
+
+
 def chain_params(rect_levels, rect_currents, volts, shunt, crect_pf,
-                 pump_table, pump_off, enable, v_hold, supply):
+                 pump_table, pump_stopped, pump_off, enable, v_hold, supply):
     # The held runs already carry the shunt's draw below its knee.
     knee, r_clamp = clamp(volts, shunt)
     vth, rth = thevenin(rect_levels, rect_currents)
@@ -193,6 +203,7 @@ def chain_params(rect_levels, rect_currents, volts, shunt, crect_pf,
         rout.append(fit[1] / 1e3)
         gain.append(fit[2])
         iq.append(fit[3])
+    ring_min = ring_minimum(levels, pump_stopped)
 
     v_stop, v_start = enable["v_stop"], enable["v_start"]
     if not 0 < v_stop < v_start:
@@ -210,6 +221,7 @@ def chain_params(rect_levels, rect_currents, volts, shunt, crect_pf,
         "LIMIT_R_KOHM": r_clamp / 1e3,
         "PUMP_OFF_G_US": -pump_off["iout_ua"] / v_hold,
         "PUMP_OFF_IN_UA": pump_off["iin_ua"],
+        "RING_MIN_V": ring_min,
         "RING_STOP_RATIO": v_stop / v_hold,
         "RING_START_RATIO": v_start / v_hold,
         "RESET_RISE_V": supply["v_rise"],
@@ -251,18 +263,37 @@ def params_include(params):
 
 
 def read_charge(text):
-    """The model's charge-up: release time (None if the reset never released), level, run length."""
-    figures = read_figures(text, ["released", "vstore_v", "t_end_us"])
-    released = figures["released"]
-    if released not in (0.0, 1.0):
-        raise ValueError(f"released must be 0 or 1, not {released}")
+    """The model's charge-up: release time (None if the reset never released), whether the
+    node then passed the store level with the MCU running, the last level and the run length."""
+    figures = read_figures(text, ["released", "held", "vstore_v", "t_end_us"])
+    for name in ("released", "held"):
+        if figures[name] not in (0.0, 1.0):
+            raise ValueError(f"{name} must be 0 or 1, not {figures[name]}")
+    if figures["held"] and not figures["released"]:
+        raise ValueError("the node cannot hold a release that never came")
     release = None
-    if released:
+    if figures["released"]:
         release = read_figures(text, ["t_release_us"])["t_release_us"]
         if not 0 < release <= figures["t_end_us"]:
             raise ValueError("the release time lies outside the run")
-    return {"t_release_us": release, "vstore_v": figures["vstore_v"],
-            "t_end_us": figures["t_end_us"]}
+    return {"t_release_us": release, "held": bool(figures["held"]),
+            "vstore_v": figures["vstore_v"], "t_end_us": figures["t_end_us"]}
+
+
+def read_trace(path):
+    """The model's charge-up trace: time (us), VSTORE, NRST, VRAIL and VRECT columns."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as failure:
+        raise ValueError(f"cannot read {path}: {failure}") from None
+    if data.shape[1] != 5 or data.shape[0] < 2:
+        raise ValueError(f"{path} must hold five columns and two or more rows")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds values that are not numbers")
+    if np.any(np.diff(data[:, 0]) < 0) or data[-1, 0] <= data[0, 0]:
+        raise ValueError(f"the times in {path} must rise")
+    names = ("time_us", "vstore_v", "nrst_v", "vrail_v", "vrect_v")
+    return {name: data[:, k] for k, name in enumerate(names)}
 
 
 def error_pct(model, reference):

@@ -1,11 +1,8 @@
-// LABHAR chain, real-number model (volts, microamps, picofarads, nanoseconds)
-//
-// The rectifier is a Thevenin source into VRECT with the limiter as a leak and a
-// resistive clamp. While the enable comparator lets the ring run, the pump moves
-// charge from VRECT to VSTORE as a converter with an open-circuit level and an
-// output resistance, and draws its output times a gain plus its own switching
-// current. VSTORE integrates what the pump delivers less the LDO, the bias and the
-// reset comparator. Every figure comes from the block runs in the included file.
+// Real-number model of the LABHAR chain (volts, microamps, picofarads, nanoseconds).
+// We step two nodes, VRECT on the rectifier's output capacitance and VSTORE on the
+// storage capacitor, with the block currents that the model bench fitted at this corner.
+// The pump moves charge only while the enable comparator lets the ring run, and the LDO,
+// the bias, the reset comparator and the MCU draw from VSTORE.
 `timescale 1ns/1ps
 
 module labhar_chain #(
@@ -92,9 +89,9 @@ module labhar_chain #(
     irect_ua = 1e3 * (RECT_VTH_V - vrect) / RECT_RTH_KOHM;
     ilimit_ua = vrect > LIMIT_KNEE_V ? 1e3 * (vrect - LIMIT_KNEE_V) / LIMIT_R_KOHM : 0.0;
 
-    // enable comparator with hysteresis
-    if (ring && vrect < RING_STOP_RATIO * vstore) ring = 1'b0;
-    else if (!ring && vrect > RING_START_RATIO * vstore) ring = 1'b1;
+    // enable comparator with hysteresis, and the ring's own minimum supply
+    if (ring && (vrect < RING_STOP_RATIO * vstore || vrect < RING_MIN_V)) ring = 1'b0;
+    else if (!ring && vrect > RING_START_RATIO * vstore && vrect >= RING_MIN_V) ring = 1'b1;
 
     // pump, linear in VRECT between the levels and held at the end levels
     if (ring) begin

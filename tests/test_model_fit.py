@@ -105,19 +105,41 @@ def test_truncated_supply_file_fails(tmp_path):
 
 
 def test_charge_record_read():
-    released = "released = 1\nvstore_v = 2.00100\nt_end_us = 812.5\nt_release_us = 812.5\n"
-    assert model_fit.read_charge(released)["t_release_us"] == pytest.approx(812.5)
-    stalled = "released = 0\nvstore_v = 1.91\nt_end_us = 20000\n"
+    held = "released = 1\nheld = 1\nvstore_v = 2.10000\nt_end_us = 890.0\nt_release_us = 812.5\n"
+    record = model_fit.read_charge(held)
+    assert record["t_release_us"] == pytest.approx(812.5)
+    assert record["held"]
+    stalled = "released = 0\nheld = 0\nvstore_v = 1.91\nt_end_us = 10000\n"
     record = model_fit.read_charge(stalled)
     assert record["t_release_us"] is None
+    assert not record["held"]
     assert record["vstore_v"] == pytest.approx(1.91)
+    # released, then the node sagged under the running MCU
+    sagged = "released = 1\nheld = 0\nvstore_v = 1.878\nt_end_us = 2350\nt_release_us = 1350\n"
+    record = model_fit.read_charge(sagged)
+    assert record["t_release_us"] == pytest.approx(1350)
+    assert not record["held"]
 
 
 def test_charge_record_without_release_time_fails():
     with pytest.raises(ValueError):
-        model_fit.read_charge("released = 1\nvstore_v = 2.0\nt_end_us = 900\n")
+        model_fit.read_charge("released = 1\nheld = 1\nvstore_v = 2.1\nt_end_us = 900\n")
+    with pytest.raises(ValueError):
+        model_fit.read_charge("released = 1\nvstore_v = 2.1\nt_end_us = 900\nt_release_us = 800\n")
     with pytest.raises(ValueError):
         model_fit.read_charge("vvp: error\n")
+
+
+def test_charge_record_garbled_fails():
+    with pytest.raises(ValueError):
+        model_fit.read_charge("released = 2\nheld = 0\nvstore_v = 2.0\nt_end_us = 900\n")
+    with pytest.raises(ValueError):
+        model_fit.read_charge("released = 0\nheld = 1\nvstore_v = 2.0\nt_end_us = 900\n")
+    with pytest.raises(ValueError):
+        model_fit.read_charge("released = 1\nheld = 1\nvstore_v = 2.1\nt_end_us = 900\n"
+                              "t_release_us = 950\n")
+    with pytest.raises(ValueError):
+        model_fit.read_charge("")
 
 
 def test_error_is_relative_to_the_transistors():
@@ -130,3 +152,60 @@ def test_error_is_relative_to_the_transistors():
 def test_error_against_zero_fails():
     with pytest.raises(ValueError):
         model_fit.error_pct(1.0, 0.0)
+
+
+def test_thevenin_in_either_order():
+    levels = [0.9, 0.6]
+    vth, rth = model_fit.thevenin(levels, [(3.9 - v) / 40e3 * 1e6 for v in levels])
+    assert (vth, rth) == pytest.approx((3.9, 40e3))
+
+
+def test_error_in_either_order():
+    # model above and below the transistors by the same current
+    assert model_fit.error_pct(11.0, 10.0) == pytest.approx(10.0)
+    assert model_fit.error_pct(9.0, 10.0) == pytest.approx(10.0)
+    assert model_fit.error_pct(10.0, 20.0) == pytest.approx(50.0)
+    assert model_fit.error_pct(20.0, 10.0) == pytest.approx(100.0)
+
+
+def test_charge_trace_read(tmp_path):
+    path = tmp_path / "charge.dat"
+    path.write_text("# time_us vstore_v nrst_v vrail_v vrect_v\n"
+                    "0.000 0.00000 0.00000 0.00000 0.00000\n"
+                    "5.000 0.01000 0.00000 0.00000 0.90000\n"
+                    "812.500 2.01100 1.19950 1.19950 0.74000\n")
+    trace = model_fit.read_trace(path)
+    assert trace["time_us"] == pytest.approx([0, 5, 812.5])
+    assert trace["vstore_v"][-1] == pytest.approx(2.011)
+    assert trace["nrst_v"] == pytest.approx([0, 0, 1.1995])
+
+
+def test_missing_or_garbled_charge_trace_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model_fit.read_trace(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0.000 0.0 0.0 0.0 0.0\n5.000 0.01 x 0.0 0.9\n")
+    with pytest.raises(ValueError):
+        model_fit.read_trace(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text("0.000 0.0 0.0 0.0\n5.000 0.01 0.0 0.9\n")
+    with pytest.raises(ValueError):
+        model_fit.read_trace(short)
+    backwards = tmp_path / "backwards.dat"
+    backwards.write_text("5.000 0.0 0.0 0.0 0.0\n0.000 0.01 0.0 0.0 0.9\n")
+    with pytest.raises(ValueError):
+        model_fit.read_trace(backwards)
+
+
+
+def test_ring_minimum_is_lowest_running_level():
+    assert model_fit.ring_minimum([0.6, 0.7, 0.8, 0.9], [0.5]) == pytest.approx(0.6)
+    assert model_fit.ring_minimum([0.9, 0.8, 0.7, 0.6], [0.5]) == pytest.approx(0.6)
+    assert model_fit.ring_minimum([0.5, 0.6], []) == pytest.approx(0.5)
+
+
+def test_ring_stopped_above_a_running_level_fails():
+    with pytest.raises(ValueError):
+        model_fit.ring_minimum([0.6, 0.8, 0.9], [0.7])
+    with pytest.raises(ValueError):
+        model_fit.ring_minimum([0.9], [0.5, 0.6, 0.7, 0.8])
