@@ -142,7 +142,26 @@ The model writes its waveform to ``charge.dat`` in the run folder every 5 us
 and at the release, with columns time_us, vstore_v, nrst_v, vrail_v and
 vrect_v. The file is not committed.
 
-CHARGE_TABLE
+From ``signoff sim signoff/labhar.toml model_charge --corner tt,ss_cold,ff_hot
+-j 2 --out build/mc_final``, model figures with parameters from the block
+runs of the same run folder:
+
+=======  ==========  ===============  ===========  =============  ==============
+Corner   Release     Limit            Rail at 98%  Node at 2.1 V  Early charging
+=======  ==========  ===============  ===========  =============  ==============
+tt       979.3 us    at most 4160 us  570 us       1063.9 us      22.9 uA
+ss_cold  1134.4 us   at most 4160 us  785 us       1241.8 us      19.9 uA
+ff_hot   916.0 us    at most 4160 us  490 us       1001.0 us      26.1 uA
+=======  ==========  ===============  ===========  =============  ==============
+
+The rail column gives the time at which VRAIL first reaches 98% of its
+level, and the last column the node's mean charging current between 100
+and 200 us. At first the pump pulls VRECT down to about 0.6 V at tt and
+0.7 V at ss_cold, and the node rises almost linearly. At ff_hot VRECT sits
+at 0.50 to 0.52 V early on, which is the lowest pump level characterised,
+so there the start of the charge-up is set by V_ring and not by a figure of
+the ring itself. The reset releases within 0.01 V of V_rise, and the node
+then takes 85 to 107 us to pass 2.1 V with the MCU running.
 
 Agreement with the transistors
 ------------------------------
@@ -190,9 +209,30 @@ Planted fault
 -------------
 
 ``tests/faults/pump_caps_at_typical_clock.patch`` sizes the pump's flying
-capacitors at 1.9 pF instead of 8 pF. FAULT_TEXT
+capacitors at 1.9 pF instead of 8 pF. In a copy of the project with the patch applied (``signoff sim
+signoff/labhar.toml model_charge --corner tt,ss_cold,ff_hot -j 2``, model),
+the reset still released, at 1307.3 us at tt, 1878.2 us at ss_cold and
+1350.2 us at ff_hot, because the MCU held in reset draws only 2 uA. With the
+MCU running the node then stopped at 1.853 V at ss_cold and 1.908 V at
+ff_hot and never passed 2.1 V, so model_release fails at those two corners.
+At tt it passed 2.1 V and the row held at 1307.3 us. The model's net current
+into 2.0 V fell to +2.88, -2.11 and -1.77 uA. The failure note Model release
+row blind to a weak pump tells why the charge run goes on past the release.
 
 What was run and what was not
 -----------------------------
 
-RUN_TEXT
+Run on this revision, blocks on the schematic and the rectifier extracted:
+
+- model at tt, ss_cold and ff_hot, with the wall times 1091 s, 943 s and
+  1378 s (one thread each, three runs on the machine at once),
+- model_charge at tt, ss_cold and ff_hot, with 303 s, 231 s and 429 s,
+- the planted fault on model_charge at the three corners, in a patched copy,
+- ``python3 -m pytest -q tests``.
+
+Not run: the planted fault through ``signoff run --only faults``, which also
+runs every clean row and was stopped, the model against the transistors at
+another storage level than 2.0 V, the transistor charge-up from 0 V on the
+10 nF node (too long for the transistors, which is why the model carries it),
+and the crossings. The pump's levels below 0.5 V and the ring's real minimum
+supply were not characterised.

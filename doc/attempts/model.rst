@@ -15,7 +15,7 @@ Attempts
 Revision                               tt          ss_cold     ff_hot
 =====================================  ==========  ==========  ==========
 1. Pump runs from the operating point  11.01 %     8.90 %      40.79 %
-2. Pump runs from a VRECT ramp         TT_ERR %    0.50 %      40.79 %
+2. Pump runs from a VRECT ramp         10.94 %     0.50 %      40.79 %
 3. Enable delay, more VRECT capacitor  not run     not run     42.3 to 44.1 %
 =====================================  ==========  ==========  ==========
 
