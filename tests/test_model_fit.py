@@ -1,0 +1,211 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from labhar import model_fit
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_figures_read_from_log():
+    log = "Circuit: x\niout_ua = 93.46\niin_ua = -12.5\nother = 3\n"
+    assert model_fit.read_figures(log, ["iout_ua", "iin_ua"]) == {"iout_ua": 93.46, "iin_ua": -12.5}
+
+
+def test_missing_garbled_or_repeated_figure_fails():
+    with pytest.raises(ValueError):
+        model_fit.read_figures("Error: timestep too small\n", ["iout_ua"])
+    with pytest.raises(ValueError):
+        model_fit.read_figures("iout_ua = 9.3.1\n", ["iout_ua"])
+    with pytest.raises(ValueError):
+        model_fit.read_figures("iout_ua = nan\n", ["iout_ua"])
+    with pytest.raises(ValueError):
+        model_fit.read_figures("iout_ua = 1\niout_ua = 2\n", ["iout_ua"])
+
+
+def test_thevenin_recovers_source():
+    # 3.9 V behind 40 kohm
+    levels = [0.6, 0.9]
+    vth, rth = model_fit.thevenin(levels, [(3.9 - v) / 40e3 * 1e6 for v in levels])
+    assert vth == pytest.approx(3.9)
+    assert rth == pytest.approx(40e3)
+
+
+def test_thevenin_refuses_rising_current():
+    with pytest.raises(ValueError):
+        model_fit.thevenin([0.6, 0.9], [80.0, 90.0])
+
+
+def test_clamp_from_resistive_knee():
+    # 2 uA below a 1.04 V knee, then 40 ohm
+    volts = np.arange(1.0, 1.1301, 0.001)
+    shunt = 2 + np.maximum(volts - 1.04, 0) / 40 * 1e6
+    knee, resistance = model_fit.clamp(volts, shunt)
+    assert resistance == pytest.approx(40, rel=0.01)
+    assert knee == pytest.approx(1.04 - 2e-6 * 40, abs=2e-5)
+
+
+def test_clamp_without_knee_fails():
+    volts = np.arange(1.0, 1.13, 0.001)
+    with pytest.raises(ValueError):
+        model_fit.clamp(volts, np.full_like(volts, 3.0))
+    with pytest.raises(ValueError):
+        model_fit.clamp(volts[::-1], 2 + np.maximum(volts[::-1] - 1.04, 0) / 40 * 1e6)
+
+
+def test_limiter_curve_removes_displacement(tmp_path):
+    # 25 pF on a 5 mV/us ramp carries 0.125 uA, beside 3 uA of shunt
+    time = np.arange(0, 30e-6, 10e-9)
+    vrect = np.where(time < 4e-6, 0.8, 1.0 + 5e3 * (time - 4e-6))
+    current = 3 + 25e-12 * np.gradient(vrect, time) * 1e6
+    path = tmp_path / "limiter.dat"
+    np.savetxt(path, np.column_stack([time, vrect, time, current]))
+    volts, shunt = model_fit.limiter_curve(path, 25.0, 4.0)
+    assert volts[0] >= 1.0
+    assert np.all(np.diff(volts) > 0)
+    assert shunt[5:-5] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_pump_level_recovers_converter():
+    # Voc 2.2 V, 20 kohm, gain 3.2, 15 uA of its own
+    points = []
+    for vstore in (0.8, 2.0):
+        iout = (2.2 - vstore) / 20e3 * 1e6
+        points.append((vstore, iout, 3.2 * iout + 15))
+    voc, rout, gain, iq = model_fit.pump_level(points)
+    assert (voc, rout, gain, iq) == pytest.approx((2.2, 20e3, 3.2, 15))
+    # same in the other order
+    assert model_fit.pump_level(points[::-1]) == pytest.approx((2.2, 20e3, 3.2, 15))
+
+
+def test_pump_output_rising_with_storage_fails():
+    with pytest.raises(ValueError):
+        model_fit.pump_level([(0.8, 10.0, 40.0), (2.0, 30.0, 100.0)])
+
+
+def test_supply_figures_from_ramp():
+    figures = model_fit.supply_figures(CASES / "model_supply.dat", (440e-6, 500e-6), (0.5, 1.0, 1.5, 1.9))
+    assert figures["rail_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["ldo_iq_ua"] == pytest.approx(1.0, abs=0.01)
+    assert figures["dropout_v"] == pytest.approx(0.3, abs=0.02)
+    assert figures["side_ua"] == pytest.approx([0.25, 0.5, 0.75, 0.95], abs=0.01)
+    assert figures["v_rise"] == pytest.approx(2.0, abs=0.01)
+    assert figures["v_fall"] == pytest.approx(1.7, abs=0.01)
+
+
+def test_truncated_supply_file_fails(tmp_path):
+    text = (CASES / "model_supply.dat").read_text().splitlines()
+    broken = tmp_path / "supply.dat"
+    broken.write_text("\n".join(text[:5] + [text[5][:20]]) + "\n")
+    with pytest.raises(ValueError):
+        model_fit.supply_figures(broken, (440e-6, 500e-6), (0.5, 1.0))
+    with pytest.raises(ValueError):
+        model_fit.supply_figures(tmp_path / "absent.dat", (440e-6, 500e-6), (0.5, 1.0))
+
+
+def test_charge_record_read():
+    held = "released = 1\nheld = 1\nvstore_v = 2.10000\nt_end_us = 890.0\nt_release_us = 812.5\n"
+    record = model_fit.read_charge(held)
+    assert record["t_release_us"] == pytest.approx(812.5)
+    assert record["held"]
+    stalled = "released = 0\nheld = 0\nvstore_v = 1.91\nt_end_us = 10000\n"
+    record = model_fit.read_charge(stalled)
+    assert record["t_release_us"] is None
+    assert not record["held"]
+    assert record["vstore_v"] == pytest.approx(1.91)
+    # released, then the node sagged under the running MCU
+    sagged = "released = 1\nheld = 0\nvstore_v = 1.878\nt_end_us = 2350\nt_release_us = 1350\n"
+    record = model_fit.read_charge(sagged)
+    assert record["t_release_us"] == pytest.approx(1350)
+    assert not record["held"]
+
+
+def test_charge_record_without_release_time_fails():
+    with pytest.raises(ValueError):
+        model_fit.read_charge("released = 1\nheld = 1\nvstore_v = 2.1\nt_end_us = 900\n")
+    with pytest.raises(ValueError):
+        model_fit.read_charge("released = 1\nvstore_v = 2.1\nt_end_us = 900\nt_release_us = 800\n")
+    with pytest.raises(ValueError):
+        model_fit.read_charge("vvp: error\n")
+
+
+def test_charge_record_garbled_fails():
+    with pytest.raises(ValueError):
+        model_fit.read_charge("released = 2\nheld = 0\nvstore_v = 2.0\nt_end_us = 900\n")
+    with pytest.raises(ValueError):
+        model_fit.read_charge("released = 0\nheld = 1\nvstore_v = 2.0\nt_end_us = 900\n")
+    with pytest.raises(ValueError):
+        model_fit.read_charge("released = 1\nheld = 1\nvstore_v = 2.1\nt_end_us = 900\n"
+                              "t_release_us = 950\n")
+    with pytest.raises(ValueError):
+        model_fit.read_charge("")
+
+
+def test_error_is_relative_to_the_transistors():
+    assert model_fit.error_pct(12.0, 10.0) == pytest.approx(20.0)
+    assert model_fit.error_pct(10.0, 12.0) == pytest.approx(100 * 2 / 12)
+    # a model with the wrong sign is far off, not close
+    assert model_fit.error_pct(-8.0, 8.0) == pytest.approx(200.0)
+
+
+def test_error_against_zero_fails():
+    with pytest.raises(ValueError):
+        model_fit.error_pct(1.0, 0.0)
+
+
+def test_thevenin_in_either_order():
+    levels = [0.9, 0.6]
+    vth, rth = model_fit.thevenin(levels, [(3.9 - v) / 40e3 * 1e6 for v in levels])
+    assert (vth, rth) == pytest.approx((3.9, 40e3))
+
+
+def test_error_in_either_order():
+    # model above and below the transistors by the same current
+    assert model_fit.error_pct(11.0, 10.0) == pytest.approx(10.0)
+    assert model_fit.error_pct(9.0, 10.0) == pytest.approx(10.0)
+    assert model_fit.error_pct(10.0, 20.0) == pytest.approx(50.0)
+    assert model_fit.error_pct(20.0, 10.0) == pytest.approx(100.0)
+
+
+def test_charge_trace_read(tmp_path):
+    path = tmp_path / "charge.dat"
+    path.write_text("# time_us vstore_v nrst_v vrail_v vrect_v\n"
+                    "0.000 0.00000 0.00000 0.00000 0.00000\n"
+                    "5.000 0.01000 0.00000 0.00000 0.90000\n"
+                    "812.500 2.01100 1.19950 1.19950 0.74000\n")
+    trace = model_fit.read_trace(path)
+    assert trace["time_us"] == pytest.approx([0, 5, 812.5])
+    assert trace["vstore_v"][-1] == pytest.approx(2.011)
+    assert trace["nrst_v"] == pytest.approx([0, 0, 1.1995])
+
+
+def test_missing_or_garbled_charge_trace_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model_fit.read_trace(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0.000 0.0 0.0 0.0 0.0\n5.000 0.01 x 0.0 0.9\n")
+    with pytest.raises(ValueError):
+        model_fit.read_trace(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text("0.000 0.0 0.0 0.0\n5.000 0.01 0.0 0.9\n")
+    with pytest.raises(ValueError):
+        model_fit.read_trace(short)
+    backwards = tmp_path / "backwards.dat"
+    backwards.write_text("5.000 0.0 0.0 0.0 0.0\n0.000 0.01 0.0 0.0 0.9\n")
+    with pytest.raises(ValueError):
+        model_fit.read_trace(backwards)
+
+
+
+def test_ring_minimum_is_lowest_running_level():
+    assert model_fit.ring_minimum([0.6, 0.7, 0.8, 0.9], [0.5]) == pytest.approx(0.6)
+    assert model_fit.ring_minimum([0.9, 0.8, 0.7, 0.6], [0.5]) == pytest.approx(0.6)
+    assert model_fit.ring_minimum([0.5, 0.6], []) == pytest.approx(0.5)
+
+
+def test_ring_stopped_above_a_running_level_fails():
+    with pytest.raises(ValueError):
+        model_fit.ring_minimum([0.6, 0.8, 0.9], [0.7])
+    with pytest.raises(ValueError):
+        model_fit.ring_minimum([0.9], [0.5, 0.6, 0.7, 0.8])
