@@ -20,7 +20,9 @@ CONFIG = "signoff/labhar.toml"
 RUNS = ROOT / "build" / "datasheet"
 IMAGES = ROOT / "doc" / "img"
 CORNER = "tt"
-STORE_HOLDS = ["1.6", "2.0", "2.4", "2.8", "3.2"]
+# Below 1.7 V the reset holds the MCU. From 2.6 V up the store bench finds its
+# rail still settling from the operating point after 2.5 us and voids the run.
+STORE_HOLDS = ["1.8", "2.0", "2.2", "2.4"]
 SCRIPT = "scripts/datasheet_plots.py"
 
 # 640 x 400 px
@@ -144,21 +146,23 @@ def save(figure, name, folder, title):
 # charge-up of the model
 
 def read_charge(path):
-    data = load_columns(path, 3)
-    time_us, vstore, nrst = data.T
+    data = load_columns(path, 5)
+    time_us, vstore, nrst, vrail, vrect = data.T
     if np.any(np.diff(time_us) < 0):
         raise PlotError(f"{relative(path)}: time runs backwards")
     half = 0.5 * nrst.max()
     if half <= 0 or nrst[0] >= half:
         raise PlotError(f"{relative(path)}: NRST does not rise from low, so the record holds no release")
     release = int(np.argmax(nrst >= half))
-    return time_us, vstore, nrst, time_us[release]
+    return time_us, vstore, nrst, vrail, vrect, time_us[release]
 
 
-def plot_charge(time_us, vstore, nrst, release_us, folder):
+def plot_charge(time_us, vstore, nrst, vrail, vrect, release_us, folder):
     title = f"Charge-up from 0 V (model_charge, {CORNER}, model)"
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(time_us, vstore, label="VSTORE")
+    axes.plot(time_us, vrail, label="VRAIL")
+    axes.plot(time_us, vrect, label="VRECT")
     axes.plot(time_us, nrst, label="NRST")
     axes.axvline(release_us, color="grey", linestyle="--", linewidth=1)
     axes.annotate(f"release {release_us:.1f} us", (release_us, 0.05), xytext=(-6, 0),

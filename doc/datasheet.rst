@@ -1,0 +1,232 @@
+LABHAR datasheet
+================
+
+LABHAR is a hard macro on IHP SG13G2 that powers the always-on domain of a
+battery-less microcontroller from a 915 MHz field. A four-stage
+pseudo-Schottky Dickson rectifier turns the matched RF input into VRECT, a
+ring oscillator and a two-stage charge pump lift VRECT onto an off-chip 10 nF
+storage capacitor, and a trimmed LDO regulates the MCU's 1.2 V core rail from
+that node. A reset comparator holds the MCU in reset until the storage node
+carries enough charge to run it, and a 4-bit trim register on the rail holds
+the LDO's divider tap.
+
+Block diagram
+-------------
+
+::
+
+   RF --[L-match]--> RFIN --> rectifier --> VRECT --+--> ring osc --> CLK/CLKB --+
+        (off chip)           + limiter (VREF)       |      ^ enable              |
+                                                    +------+--------> pump <-----+
+                                                                        |
+   VREF (0.6 V, 10 kohm) --+-------------------------------------> VSTORE (10 nF, off chip)
+                           +--> LDO <-- bias <------------------------+
+                           |     |  ^ TRIM[3:0]                       |
+                           |     v  |                                 |
+                           |   VRAIL (1.2 V, 300 pF) --> trim register |
+                           +--> reset comparator --> NRST <-----------+
+
+The rectifier's limiter compares a tap of VRECT with VREF and shunts the
+excess current, so VRECT stays near 1.05 V without load. The oscillator and
+the comparator that enables it run from VRECT alone, so the pump starts with
+an empty storage node. The enable comparator stops the ring while VRECT is
+below about 0.37 of VSTORE, so the pump never carries charge back from the
+storage node when the field fades. The bias, the LDO and the reset comparator
+run from VSTORE.
+
+Pins
+----
+
+============  =========  ===================  =====================================================
+Pin           Direction  Level                Function
+============  =========  ===================  =====================================================
+RFIN          in         up to about 1 V pk   RF input from the L-match
+VREF          in         0.6 V                Reference for the LDO, the limiter and the reset
+                                              comparator. Only gates load it.
+VSTORE        inout      0 to 3.3 V           Storage node, 10 nF off chip
+VRAIL         out        1.2 V                Regulated always-on rail, 300 pF on chip
+NRST          out        0 or VRAIL           Active-low MCU reset
+CLK           in         VRAIL                Trim clock, rising edge
+TRIM_WE       in         VRAIL                Trim write enable
+TRIM_D[3:0]   in         VRAIL                Trim code to be written
+VSS           ground     0                    Ground and RF return
+============  =========  ===================  =====================================================
+
+Operating conditions
+--------------------
+
+=================================  ====================================
+Condition                          Range
+=================================  ====================================
+RF input                           -3 dBm available at 915 MHz, 50 ohm
+Storage node VSTORE (operating)    1.6 to 3.3 V
+Junction temperature               -20 to 85 C
+VREF                               0.6 V through 10 kohm
+Rail load                          10 uA, with bursts to 30 uA on 2 ns edges
+MCU load while held in reset       2 uA (assumed by the model's charge-up)
+Storage capacitor                  10 nF
+=================================  ====================================
+
+The signoff corners are typical (tt, 2.5 V storage, 27 C), slow and cold
+(ss_cold, 1.6 V, -20 C, high resistance and capacitance) and fast and hot
+(ff_hot, 3.3 V, 85 C, low resistance and capacitance). Mismatch rows run 30
+fixed-seed samples at tt. Four further crossings of process, temperature,
+storage voltage and passives were run outside CI and are reported in
+Crossings.
+
+Operation
+---------
+
+When the field arrives, VRECT rises to the limiter's clamp within about
+1.5 us and the ring starts. The pump then charges the storage node from 0 V.
+Under load the pump holds VRECT near a third of VSTORE plus its own drop,
+0.7 to 0.8 V, well below the clamp, and the limiter then carries no current.
+The rectifier behaves there like a source of about 4 V behind 30 to 40
+kohm, so the chain's output falls as the storage node rises (see the plot of
+the net charging current below).
+
+The bias and the LDO start as the storage node rises, and the rail follows
+the storage node until the LDO leaves dropout near 1.5 V. NRST stays low until
+the storage node passes the reset's rising trip point of 2.0 V, and the trim
+register holds code 8 (1000) all that time. After release the MCU runs from
+the rail and writes its trim code. If the storage node falls to the falling
+trip point of 1.7 V, NRST is asserted again and the register returns to
+code 8.
+
+With no field the macro draws only the quiescent current of the bias, the
+LDO, the reset comparator and the enable divider's storage tap.
+
+Electrical characteristics
+--------------------------
+
+The table lays the figures of the whole signoff run beside the
+specification's limits and the project's own rows. Each figure states
+whether it comes from the schematic, the extracted rectifier layout or the
+model, and the run that made it is named in the table's first line. Rows
+measured at tt only are marked so in their corner columns. The rectifier is
+the only block drawn, so every chain figure comes from the other blocks'
+schematics with the rectifier's extracted netlist.
+
+.. include:: characteristics.rst
+
+Curves
+------
+
+The plots below are made by ``make datasheet`` (``scripts/datasheet_plots.py``),
+which names its runs in each title. All are at the typical corner.
+
+.. figure:: img/charge_up.png
+
+   The model's charge-up of the 10 nF storage node from 0 V to reset
+   release at -3 dBm, with the MCU held in reset at 2 uA and drawing 10 uA
+   once released (model, ``signoff sim signoff/labhar.toml model_charge
+   --corner tt``). The model is described in Chain model.
+
+.. figure:: img/store_current.png
+
+   Net charging current into the storage node held at each voltage, -3 dBm,
+   10 uA load, reset released (transistors with the extracted rectifier,
+   store testbench at tt). From 2.6 V up the testbench voids its run,
+   because the rail is still settling from its operating point after
+   2.5 us. Above about 2.84 V the enable comparator stops the ring for
+   good, so the chain charges the node no further.
+
+.. figure:: img/droop.png
+
+   The rail under a 10 to 30 uA load step and back, 2 ns edges (schematic,
+   droop testbench at tt). On the release the LDO's slew boost fires and
+   the rail dips below its level for about 20 us (project row release_dip).
+
+.. figure:: img/loop.png
+
+   The LDO's return ratio at 1 uA and 30 uA (schematic, loop testbench at
+   tt).
+
+.. figure:: img/labhar_rect_layout.png
+
+   The drawn rectifier (``layout/labhar_rect.py``), described in Rectifier
+   layout.
+
+Integration notes
+-----------------
+
+L-match
+~~~~~~~
+
+The rectifier needs an off-chip match from 50 ohm. At the loaded chain's
+operating point (VRECT 0.78 V, 90 uA, typical, extracted rectifier) its input
+is 192 - j265 ohm, which is about 558 ohm in parallel with 0.43 pF. The
+project's match is a series capacitor from the source and a shunt inductor
+at RFIN:
+
+===============================  ============
+Element                          Value
+===============================  ============
+Series capacitor                 1.185 pF
+Shunt inductor                   20.26 nH
+Inductor Q at 915 MHz            30 (3.88 ohm)
+Loaded Q of the match            about 3.2
+===============================  ============
+
+These values come from ``make lmatch`` and are fixed in
+``benches/lmatch.inc`` for every corner. Because the loaded Q is low, the
+match tolerates a few percent of component spread, but the inductor's Q
+matters: its loss resistance is in series with the whole rectified power. A
+board must add its own pad and trace capacitance to the 0.43 pF and resize
+the inductor.
+
+Storage capacitor
+~~~~~~~~~~~~~~~~~
+
+Use 10 nF rated for at least 6.3 V, with leakage well below 1 uA at 3.3 V,
+because the chain delivers only a few microamperes net near the reset
+threshold. A larger capacitor holds the MCU up longer through a burst or a
+fade but lengthens the first charge-up in proportion. The pump never takes
+the node above 3.3 V, since its open-circuit output is three times a VRECT
+clamped at 1.1 V.
+
+VREF
+~~~~
+
+VREF is expected from a 0.6 V source through about 10 kohm. Only MOS gates
+load it, so the source impedance sets no DC error. When VREF arrives after
+the storage node has risen, the reset stays asserted until VREF passes about
+0.45 V and then releases at the normal rising trip point, so a late VREF
+cannot release the MCU early. The limiter holds its shunt off until VREF
+passes about 0.3 V. While VREF is absent, VRECT is therefore held only by the
+pump's load, so VREF must be present before the storage node nears 3.3 V.
+After a late VREF the rail can take more than 100 us to regulate at ss_cold.
+
+Trim
+~~~~
+
+The LDO's divider tap moves the rail by 0.5 % (about 6 mV) a code, with code
+8 at the nominal 1.2 V. The trim register is volatile, so the MCU must write
+its code after every release of the reset. The production trim is:
+
+#. Let the reset release, so the register holds code 8.
+#. Measure the rail at code 8.
+#. Compute the code with ``labhar.trim.trim_code``, which returns
+   8 + round(ln(1.2 V / rail) / ln(1.005)), limited to 0 to 15, and refuses a
+   rail outside 1.0 to 1.4 V.
+#. Store the code in the MCU's non-volatile memory.
+
+In operation the MCU's start-up code writes the stored code: TRIM_D set,
+TRIM_WE high, one rising CLK edge, TRIM_WE low. With TRIM_WE low the
+register ignores CLK and TRIM_D. The register and its testbench are
+described in Trim register.
+
+Start-up sequence
+~~~~~~~~~~~~~~~~~
+
+#. The field arrives. VRECT reaches the clamp and the ring starts within
+   about 2 us.
+#. The pump charges the storage node. The MCU is held in reset and should
+   draw no more than its reset current.
+#. The rail rises with the storage node and regulates once the storage node
+   passes about 1.5 V.
+#. At about 2.0 V on the storage node NRST rises. The MCU starts at code 8,
+   within a few percent of 1.2 V, and writes its trim code.
+#. The MCU must keep its average load within what the chain delivers at the
+   field strength present. If the storage node falls to about 1.7 V, NRST is
+   asserted again and the sequence restarts from step 2.
