@@ -132,9 +132,12 @@ block characterisation and the model, from an empty storage node and RF at
 held in reset and draws 2 uA from the rail, and after that its full 10 uA.
 The 2 uA stands for the MCU's leakage with its clocks stopped, the same
 figure that the transistor charge testbench uses. The reset must release, and
-the node must then pass 2.1 V (the store row's level) within 1 ms with the
-MCU running, or the run fails with the level that the node reached. The
-release time is printed as ``t_release_us`` and held by the project row
+the node must then pass 2.1 V (the store row's level) with the MCU running
+before the reset asserts again. A release that falls back cycles the reset,
+and the model looks for a lasting one until its 10 ms limit. A run that ends
+there without one prints the level that the node reached and the run's
+length as ``t_release_us``, a lower bound that fails the row. The release
+time is printed as ``t_release_us`` and held by the project row
 model_release at 4160 us, the time in which the store row's 5 uA would lift
 10 nF to the highest rising trip point of 2.08 V.
 

@@ -9,10 +9,8 @@ module labhar_chain_tb;
   localparam real MCU_RESET_UA = 2.0;
   localparam real HOLD_SETTLE_US = 20.0;
   localparam real HOLD_AVERAGE_US = 50.0;
-  // about twice the release row's bound, so a stalled node still ends the run
+  // more than twice the release row's bound, so a run that ends here fails it
   localparam real CHARGE_LIMIT_US = 10000.0;
-  // five times what 5 uA needs to lift 10 nF from 2.0 to 2.1 V
-  localparam real PAST_LIMIT_US = 1000.0;
   localparam real TRACE_US = 5.0;
 
   reg hold;
@@ -38,7 +36,7 @@ module labhar_chain_tb;
   string mode;
   real charge_start, vrect_start, ring_start;
   real vpast, release_us;
-  reg released;
+  reg released, held;
   integer trace;
 
   task automatic write_trace;
@@ -73,30 +71,30 @@ module labhar_chain_tb;
           #(TRACE_US * 1e3);
         end
         begin
+          // A release counts only if the node then passes vpast with the MCU
+          // running before NRST falls again. A release that falls back cycles
+          // the reset, so the search goes on until the run's limit.
+          released = 0;
+          held = 0;
           fork
-            @(posedge nrst);
+            while (!held) begin
+              @(posedge nrst);
+              released = 1;
+              release_us = $realtime / 1e3;
+              fork
+                wait (vstore >= vpast);
+                @(negedge nrst);
+              join_any
+              disable fork;
+              held = nrst && vstore >= vpast;
+            end
             #(CHARGE_LIMIT_US * 1e3);
           join_any
           disable fork;
           write_trace();
-          released = nrst;
-          release_us = $realtime / 1e3;
-
-          // The release counts only if the node then passes vpast with the MCU
-          // running, because a node that falls back to the falling threshold
-          // cycles the reset.
-          if (released) begin
-            fork
-              wait (vstore >= vpast);
-              @(negedge nrst);
-              #(PAST_LIMIT_US * 1e3);
-            join_any
-            disable fork;
-            write_trace();
-          end
           $fclose(trace);
           $display("released = %0d", released);
-          $display("held = %0d", released && nrst && vstore >= vpast);
+          $display("held = %0d", held);
           $display("vstore_v = %.5f", vstore);
           $display("t_end_us = %.3f", $realtime / 1e3);
           if (released) $display("t_release_us = %.3f", release_us);

@@ -117,8 +117,25 @@ def limit(row, key):
     return quantity(f"{row[key]:g}", row.get("unit", ""))
 
 
+def merge_repeats(points):
+    """One figure per point. A bench that prints a figure twice (a measure, then its echo)
+    leaves it twice at one point, and the copy with the most digits stands for both."""
+    merged = {}
+    for point in points:
+        merged.setdefault(point[0], []).append(point)
+    kept = []
+    for where, repeats in merged.items():
+        first = float(repeats[0][1])
+        for other in repeats[1:]:
+            if abs(float(other[1]) - first) > 1e-4 * max(abs(first), 1e-12):
+                raise RunError(f"figures {repeats} differ at one point")
+        kept.append(max(repeats, key=lambda point: len(point[1])))
+    return kept
+
+
 def figure_cell(points):
     """One corner's figures: a range over mismatch samples, each value at its point, or one value."""
+    points = merge_repeats(points)
     samples = [point for point in points if re.fullmatch(r"sample \d+", point[0])]
     if samples and len(samples) == len(points):
         least = min(samples, key=lambda point: float(point[1]))

@@ -157,3 +157,21 @@ def test_command_exits_non_zero_without_runs(tmp_path, monkeypatch):
                                       "--runs", str(tmp_path), "--out", str(tmp_path / "out.rst")])
     assert characteristics.main() == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_repeated_figure_keeps_its_longest_copy():
+    points = [("", "2.0111", "V", "schematic"), ("", "2.011095", "V", "schematic")]
+    assert characteristics.figure_cell(points) == "2.011095 V"
+    assert characteristics.figure_cell(points[::-1]) == "2.011095 V"
+
+
+def test_repeated_samples_count_once():
+    points = [("sample 1", "2.019", "V", "schematic"), ("sample 1", "2.0190", "V", "schematic"),
+              ("sample 2", "1.98", "V", "schematic")]
+    assert characteristics.figure_cell(points) == "1.98 V to 2.0190 V (2 samples)"
+
+
+def test_different_figures_at_one_point_fail():
+    points = [("", "2.011", "V", "schematic"), ("", "4.022", "V", "schematic")]
+    with pytest.raises(RunError):
+        characteristics.figure_cell(points)
