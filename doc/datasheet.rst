@@ -81,8 +81,8 @@ When the field arrives, VRECT rises to the limiter's clamp within about
 1.5 us and the ring starts. The pump then charges the storage node from 0 V.
 Under load the pump holds VRECT near a third of VSTORE plus its own drop,
 0.7 to 0.8 V, well below the clamp, and the limiter then carries no current.
-The rectifier behaves there like a source of about 4 V behind 30 to 40
-kohm, so the chain's output falls as the storage node rises (see the plot of
+The rectifier behaves there like a source of about 3.9 V behind 28 to
+40 kohm (Harvest at the reset threshold, extracted fit), so the chain's output falls as the storage node rises (see the plot of
 the net charging current below).
 
 The bias and the LDO start as the storage node rises, and the rail follows
