@@ -77,16 +77,22 @@ Crossings.
 Operation
 ---------
 
-When the field arrives, VRECT rises to the limiter's clamp within about
-1.5 us and the ring starts. The pump then charges the storage node from 0 V.
+When the field arrives, VRECT rises to the limiter's clamp and the ring
+starts. In the frontend testbench at ss_cold the limiter takes over near
+1.4 us. The pump then charges the storage node from 0 V.
 Under load the pump holds VRECT near a third of VSTORE plus its own drop,
-0.7 to 0.8 V, well below the clamp, and the limiter then carries no current.
+well below the clamp, and the limiter then carries no current. The chain
+testbench at tt, with the storage node at 1.8 V, holds VRECT at 0.70 V
+(``signoff sim signoff/labhar.toml chain --corner tt``, extracted rectifier).
 The rectifier behaves there like a source of about 3.9 V behind 28 to
-40 kohm (Harvest at the reset threshold, extracted fit), so the chain's output falls as the storage node rises (see the plot of
-the net charging current below).
+40 kohm (Harvest at the reset threshold, extracted fit), so the chain's output
+falls as the storage node rises (see the plot of the net charging current
+below).
 
 The bias and the LDO start as the storage node rises, and the rail follows
-the storage node until the LDO leaves dropout near 1.5 V. NRST stays low until
+the storage node until the LDO leaves dropout. The model's fit of the
+dropout is 0.07 V at tt (model_charge, tt, model), so the rail regulates
+once the storage node passes about 1.3 V. NRST stays low until
 the storage node passes the reset's rising trip point of 2.0 V, and the trim
 register holds code 8 (1000) all that time. After release the MCU runs from
 the rail and writes its trim code. If the storage node falls to the falling
@@ -169,9 +175,9 @@ Loaded Q of the match            about 3.2
 ===============================  ============
 
 These values come from ``make lmatch`` and are fixed in
-``benches/lmatch.inc`` for every corner. Because the loaded Q is low, the
-match tolerates a few percent of component spread, but the inductor's Q
-matters: its loss resistance is in series with the whole rectified power. A
+``benches/lmatch.inc`` for every corner. The match's tolerance to component
+spread was not simulated. The inductor's Q matters, because its loss
+resistance carries the whole rectified power. A
 board must add its own pad and trace capacitance to the 0.43 pF and resize
 the inductor.
 
@@ -183,7 +189,7 @@ because the chain delivers only a few microamperes net near the reset
 threshold. A larger capacitor holds the MCU up longer through a burst or a
 fade but lengthens the first charge-up in proportion. The pump never takes
 the node above 3.3 V, since its open-circuit output is three times a VRECT
-clamped at 1.1 V.
+clamped at 1.1 V (row storage_max, pump testbench fed at 1.1 V, schematic).
 
 VREF
 ~~~~
@@ -195,7 +201,9 @@ the storage node has risen, the reset stays asserted until VREF passes about
 cannot release the MCU early. The limiter holds its shunt off until VREF
 passes about 0.3 V. While VREF is absent, VRECT is therefore held only by the
 pump's load, so VREF must be present before the storage node nears 3.3 V.
-After a late VREF the rail can take more than 100 us to regulate at ss_cold.
+After a late VREF the rail took about 130 us to regulate at ss_cold in a
+scratch run of the late-VREF testbench (schematic), which is described in
+the failure note Reset released by a late reference.
 
 Trim
 ~~~~
@@ -219,14 +227,13 @@ described in Trim register.
 Start-up sequence
 ~~~~~~~~~~~~~~~~~
 
-#. The field arrives. VRECT reaches the clamp and the ring starts within
-   about 2 us.
+#. The field arrives. VRECT reaches the clamp and the ring starts.
 #. The pump charges the storage node. The MCU is held in reset and should
    draw no more than its reset current.
 #. The rail rises with the storage node and regulates once the storage node
-   passes about 1.5 V.
+   passes the rail plus the LDO's dropout.
 #. At about 2.0 V on the storage node NRST rises. The MCU starts at code 8,
-   within a few percent of 1.2 V, and writes its trim code.
+   the untrimmed rail, and writes its trim code.
 #. The MCU must keep its average load within what the chain delivers at the
    field strength present. If the storage node falls to about 1.7 V, NRST is
    asserted again and the sequence restarts from step 2.

@@ -1,0 +1,17 @@
+Store testbench above 2.4 V
+===========================
+
+The datasheet's sweep of the net charging current ran the store testbench at
+tt with the storage node held at 1.6 to 3.2 V (``signoff sim
+signoff/labhar.toml store --corner tt --at v_hold=...``, extracted rectifier).
+From 2.6 V up the run was void. At 2.6 and 2.8 V the operating point put the
+rail near 1.24 V, above regulation, and the 10 uA load was still pulling it
+down through the averaging window, so the testbench's 3 mV drift check
+stopped the run. At 3.2 V the ring never ran after settling, because the
+enable comparator needs VRECT above about 0.37 of VSTORE, which is above the
+clamp there.
+
+The second case is the circuit's intended behaviour. The first is a limit
+of the testbench's 2.5 us settling time from its operating point, and it is
+not fixed. The store row holds the node at 2.1 V, where the testbench settles
+at every corner, and the datasheet's sweep stops at 2.4 V and says so.

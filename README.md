@@ -126,8 +126,8 @@ Some of these figures need a reading beside them.
 `.ci/run` on the clean clone of revision 38a272a, with an empty HOME, took
 about 4090 s (68 minutes) of wall time on 8 cores, counted from its log's
 first and last writes, because the script stops at the failing target before
-it prints its own figure. Two store runs for the datasheet shared the
-machine for the first 50 minutes. Its signoff run took 218 s for the
+it prints its own figure. The datasheet's store sweep, two ngspice runs at
+a time, shared the machine for its first 50 minutes. Its signoff run took 218 s for the
 rectifier's configuration and 3196 s for the specification rows of the
 chain's, then 663 s for the chain's faults.
 
