@@ -202,6 +202,10 @@ let vrect_stop = -1
 let vrect_start = -1
 meas tran vrect_stop find v(VRECT) at=t_stop
 meas tran vrect_start find v(VRECT) at=t_start
+if vrect_stop < 0 | vrect_start < 0
+  echo "error: a threshold measure did not run"
+  quit 1
+end
 echo "v_stop = $&vrect_stop"
 echo "v_start = $&vrect_start"
 .endc
