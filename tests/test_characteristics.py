@@ -46,7 +46,7 @@ def test_figure_lands_in_its_row_and_corner(runs):
     assert droop["Source"] == "schematic"
     assert droop["Run"] == "signoff run of the small case"
     assert cells["idle_power"]["tt"] == "7.43 uW"
-    assert cells["idle_power"]["Source"] == "extracted"
+    assert cells["idle_power"]["Source"] == "schematic with the extracted rectifier"
 
 
 def test_row_at_points_keeps_each_point(runs):
@@ -76,6 +76,8 @@ def test_unmeasured_rows_carry_the_message(runs):
     assert cells["model_agree"]["ff_hot"] == "not measured: there is no [[bench]] named model yet"
     stretch = cells["regulate_m6dbm (stretch)"]
     assert stretch["ss_cold"] == "not measured: there is no [[bench]] named chain_m6 yet"
+    assert cells["model_agree"]["Source"] == ""
+    assert stretch["Source"] == ""
 
 
 def test_no_verdict_column(runs):
@@ -175,3 +177,94 @@ def test_different_figures_at_one_point_fail():
     points = [("", "2.011", "V", "schematic"), ("", "4.022", "V", "schematic")]
     with pytest.raises(RunError):
         characteristics.figure_cell(points)
+
+
+# sources
+
+def sources(config):
+    path = config if isinstance(config, Path) else CASES / config
+    return characteristics.bench_sources(characteristics.read_config(path, ROOT), ROOT)
+
+
+def write_config(tmp_path, text, library=None):
+    library = library or ('[library]\n'
+                          'cells = ["labhar_rect", "labhar_osc", "labhar_pump", "labhar_bias", "labhar_ldo", "labhar_por"]\n'
+                          'schematic = "ip/{cell}.spice"\n'
+                          '[[cell]]\nname = "labhar_rect"\nlayout = "build/gds/labhar_rect.gds"\n')
+    path = tmp_path / "case.toml"
+    path.write_text('name = "case"\n' + library + text)
+    return path
+
+
+def test_each_source_label():
+    assert sources("labels.toml") == {
+        "chain": "schematic with the extracted rectifier",
+        "loop": "schematic",
+        "charge": "schematic fed from a fit of the extracted rectifier",
+        "trim": "schematic",
+        "frontend": "schematic with the extracted rectifier",
+        "model": "model against schematic with the extracted rectifier",
+        "model_charge": "model",
+        "logic": "logic",
+        "flow": "logic",
+    }
+
+
+def test_library_layout_draws_every_cell():
+    assert sources("rect.toml") == {"rect": "extracted", "rect_sweep": "extracted"}
+
+
+def test_cell_layout_drawn_or_taken_away(tmp_path):
+    bench = '[[bench]]\nname = "rect"\ndeck = "tests/cases/characteristics/decks/rect.sp"\n'
+    drawn = '[library]\ncells = ["labhar_rect", "labhar_ldo"]\n[[cell]]\nname = "labhar_rect"\nlayout = "rect.gds"\n'
+    assert sources(write_config(tmp_path, bench, drawn)) == {"rect": "extracted"}
+    removed = ('[library]\ncells = ["labhar_rect"]\nlayout = "build/gds/{cell}.gds"\n'
+               '[[cell]]\nname = "labhar_rect"\nlayout = ""\n')
+    assert sources(write_config(tmp_path, bench, removed)) == {"rect": "schematic"}
+
+
+def test_schematic_cell_beside_the_drawn_one(tmp_path):
+    bench = '[[bench]]\nname = "rect"\ncommand = "python3 sweep.py"\ncell = ["labhar_ldo", "labhar_rect"]\n'
+    assert sources(write_config(tmp_path, bench)) == {"rect": "schematic with the extracted rectifier"}
+
+
+@pytest.mark.parametrize("bench", [
+    '[[bench]]\nname = "chain"\ndeck = "tests/cases/characteristics/decks/absent.sp"\n',
+    '[[bench]]\nname = "lost"\ndeck = "tests/cases/characteristics/decks/lost.sp"\n',
+    '[[bench]]\nname = "match"\ndeck = "tests/cases/characteristics/decks/match.sp"\n',
+    '[[bench]]\nname = "own"\ndeck = "tests/cases/characteristics/decks/own.sp"\n',
+    '[[bench]]\nname = "sweep"\ncommand = "python3 sweep.py"\n',
+    '[[bench]]\nname = "sweep"\ncommand = "python3 sweep.py"\ncell = ["labhar_mixer"]\n',
+    '[[bench]]\nname = "model"\ncommand = "python3 benches/model.py agree"\n',
+    '[[bench]]\nname = "idle"\n',
+    '[[bench]]\ndeck = "tests/cases/characteristics/decks/rect.sp"\n',
+])
+def test_bench_that_cannot_be_labelled_fails(tmp_path, bench):
+    with pytest.raises(RunError):
+        sources(write_config(tmp_path, bench))
+
+
+def test_failure_names_the_bench_and_deck(tmp_path):
+    bench = '[[bench]]\nname = "chain"\ndeck = "tests/cases/characteristics/decks/absent.sp"\n'
+    with pytest.raises(RunError, match="chain.*absent.sp"):
+        sources(write_config(tmp_path, bench))
+
+
+def test_drawn_cell_without_a_name_fails(tmp_path):
+    drawn = '[library]\ncells = ["labhar_bias", "labhar_ldo"]\n[[cell]]\nname = "labhar_ldo"\nlayout = "ldo.gds"\n'
+    bench = '[[bench]]\nname = "loop"\ndeck = "tests/cases/characteristics/decks/loop.sp"\n'
+    with pytest.raises(RunError, match="labhar_ldo"):
+        sources(write_config(tmp_path, bench, drawn))
+
+
+def test_fit_of_an_undrawn_cell_fails(tmp_path):
+    library = '[library]\ncells = ["labhar_rect", "labhar_osc", "labhar_pump"]\n'
+    bench = '[[bench]]\nname = "charge"\ndeck = "tests/cases/characteristics/decks/charge.sp"\n'
+    with pytest.raises(RunError):
+        sources(write_config(tmp_path, bench, library))
+
+
+def test_measured_row_without_its_bench_fails(runs):
+    write_values(runs, "droop,tt,67.085,mV,schematic\nmodel_agree,tt,11.3,%,schematic\n")
+    with pytest.raises(RunError, match="model_agree"):
+        build(runs)

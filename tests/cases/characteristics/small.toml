@@ -1,6 +1,30 @@
 include = "tests/cases/characteristics/small.limits.toml"
 name = "small"
 
+[library]
+cells = ["labhar_rect", "labhar_osc", "labhar_pump", "labhar_bias", "labhar_ldo", "labhar_por"]
+schematic = "ip/{cell}.spice"
+
+[[cell]]
+name = "labhar_rect"
+layout = "build/gds/labhar_rect.gds"
+
+[[bench]]
+name = "droop"
+deck = "tests/cases/characteristics/decks/loop.sp"
+
+[[bench]]
+name = "por"
+deck = "tests/cases/characteristics/decks/por.sp"
+
+[[bench]]
+name = "por_vref"
+deck = "tests/cases/characteristics/decks/por.sp"
+
+[[bench]]
+name = "idle"
+deck = "tests/cases/characteristics/decks/idle.sp"
+
 [[spec]]
 name = "reset_rise_late_vref"
 figure = "por_vref.v_rise"
