@@ -56,13 +56,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run whole, and either one failing fails the target
+# Both configurations run whole and side by side, the rectifier's short one
+# into a log that is printed after the chain's. Either one failing fails the target.
 signoff: build
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	status=0; \
-	$(SIGNOFF) run $(RECT_CONFIG) || status=1; \
+	$(SIGNOFF) run $(RECT_CONFIG) > build/signoff_rect.log 2>&1 & rect=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$rect || status=1; \
+	cat build/signoff_rect.log; \
 	exit $$status
 
 # each block's shortest bench at the crossings, outside CI

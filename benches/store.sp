@@ -6,8 +6,6 @@ LABHAR store: net charging current into the storage node held at 2.1 V, -3 dBm a
 .param prf_dbm=-3
 .param vrf_pk={sqrt(8*50*1e-3*10**(prf_dbm/10))}
 .param v_hold=2.1
-.param t_settle=2.5u
-.param t_stop=3.5u
 
 * source and match
 Vrf src_open 0 SIN(0 {vrf_pk} 915e6)
@@ -39,61 +37,81 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 
 .control
 set num_threads=1
-save v(VSTORE) v(VRAIL) v(NRST) v(xcore.VRECT) v(xcore.CLK) i(Vhold)
+save v(VSTORE) v(VRAIL) v(NRST) v(xcore.VRECT) v(xcore.xosc.en) i(Vhold)
 tran 50p 3.5u 0 50p
+wrdata store.dat v(xcore.VRECT) v(xcore.xosc.en) i(Vhold) v(VRAIL)
 
-* whole clock cycles from the first rising edge after settling to the last one
-let ok = 1
-let t_first = -1
-let t_last = -1
+* Where the ring runs in bursts, the window runs from one rising edge of the
+* enable to a later one, so it holds whole burst periods. Where the enable
+* never falls after settling, the ring runs without a break and the window is
+* the whole span after settling.
+let t_settle = 2.5u
+let t_end = time[length(time) - 1]
 let vrect_mid = 0.5*v(xcore.VRECT)[length(time) - 1]
-meas tran t_first when v(xcore.CLK)=vrect_mid rise=1 from=2.5u
-meas tran t_last when v(xcore.CLK)=vrect_mid rise=last
-if t_first < 0 | t_last < 0
-  echo "error: no clock edge after settling"
-  quit 1
-end
-if t_last - t_first < 0.5u
-  echo "error: the clock edges after settling span under 0.5 us"
-  quit 1
-end
+let en_high = v(xcore.xosc.en) gt vrect_mid
 
-* edges in the window
+* enable edges after settling
 let t = time
-let clock = v(xcore.CLK)
 let n = length(t)
 let k = 0
-let high = 1
-let cycles = 0
+let rises = 0
+let falls = 0
+let was_high = -1
+let t_first = -1
+let t_last = -1
 while k < n
-  if t[k] >= t_first
-    if t[k] <= t_last
-      if clock[k] < vrect_mid
-        let high = 0
-      end
-      if high < 1
-        if clock[k] > vrect_mid
-          let high = 1
-          let cycles = cycles + 1
+  if t[k] >= t_settle
+    if was_high > -1
+      if en_high[k] > was_high
+        let rises = rises + 1
+        if rises = 1
+          let t_first = t[k]
         end
+        let t_last = t[k]
+      end
+      if en_high[k] < was_high
+        let falls = falls + 1
       end
     end
+    let was_high = en_high[k]
   end
   let k = k + 1
 end
 
+let bursts = 0
+if falls = 0
+  if was_high < 1
+    echo "error: the ring is stopped through the whole window"
+    quit 1
+  end
+  let t_first = t_settle
+  let t_last = t_end
+else
+  let bursts = rises - 1
+  if bursts < 3
+    echo "error: fewer than three whole bursts after settling"
+    quit 1
+  end
+end
+if t_last - t_first < 0.5u
+  echo "error: the window after settling spans under 0.5 us"
+  quit 1
+end
+
 * an integral can be negative, so its sentinel is an impossible 1 C
 let charge = 1
+let duty = -1
 let rail_start = -1
 let rail_end = -1
 let vrect_avg = -1
 let nrst_avg = -1
 meas tran charge integ i(Vhold) from=t_first to=t_last
+meas tran duty avg en_high from=t_first to=t_last
 meas tran rail_start find v(VRAIL) at=t_first
 meas tran rail_end find v(VRAIL) at=t_last
 meas tran vrect_avg avg v(xcore.VRECT) from=t_first to=t_last
 meas tran nrst_avg avg v(NRST) from=t_first to=t_last
-if charge > 0.5 | rail_start < 0 | rail_end < 0 | vrect_avg < 0 | nrst_avg < 0
+if charge > 0.5 | duty < 0 | rail_start < 0 | rail_end < 0 | vrect_avg < 0 | nrst_avg < 0
   echo "error: a measure did not run"
   quit 1
 end
@@ -102,7 +120,8 @@ let window_us = (t_last - t_first)*1e6
 let i_store = charge/(t_last - t_first)*1e6
 let rail_drift = 1000*(rail_end - rail_start)
 echo "window_us = $&window_us"
-echo "cycles = $&cycles"
+echo "bursts = $&bursts"
+echo "ring_duty = $&duty"
 echo "nrst_v = $&nrst_avg"
 echo "rail_v = $&rail_end"
 echo "rail_drift_mv = $&rail_drift"
