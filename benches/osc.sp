@@ -1,43 +1,72 @@
-osc bench: ring oscillator start-up with the charge pump as its load
+LABHAR osc: ring start-up and first power-up from 0 V at -3 dBm on the real front end
+.include $ROOT/ip/labhar_core.spice
+.include $ROOT/benches/lmatch.inc
 
-* the limiter holds VRECT at its clamp with under 40 ohm of output resistance
-* (shunt sweep, ff_hot worst), so 100 ohm stands for the rectifier
-.param rout_rect=100
-.param t_ramp=200n
-.param t_count=2u
+* available power from 50 ohm, open-circuit peak sqrt(8 R P)
+.param prf_dbm=-3
+.param vrf_pk={sqrt(8*50*1e-3*10**(prf_dbm/10))}
 
-* rectifier output through its output resistance and last hold cap
-VSRC src 0 PWL(0 0 {t_ramp} {vrect})
-RRECT src VRECT {rout_rect}
-CHOLD VRECT 0 20p
+* The model's block runs find the ring running from 0.5 V at every corner, so
+* the count starts when VRECT first reaches that level.
+.csparam v_ring=0.5
+.csparam t_count=2u
+.csparam t_stop=2.25u
 
-XOSC VRECT VSTORE CLK CLKB 0 labhar_osc
-XPUMP VRECT CLK CLKB VSTORE 0 labhar_pump
+* A reltol of 1e-3 halves the run but moved boost_v by up to 10% and the
+* ss_cold count by one cycle, so the deck keeps the project's 1e-4.
 
-* storage node starts at 0 V, as at first power-up
-* 1 nF keeps it well below the enable threshold during the count.
-CSTORE VSTORE 0 1n
+* source and match
+Vrf src_open 0 SIN(0 {vrf_pk} 915e6)
+Rsrc src_open src 50
+XMATCH src RFIN lmatch
+
+* reference
+Vref vref_src 0 0.6
+Rref vref_src VREF 10k
+
+* small storage node from 0 V, so that the pump lifts it past VRECT within the run
+Cstore VSTORE 0 20p
+
+* MCU held in reset: 2 uA, then 10 uA once released, fading below 0.1 V
+Crail VRAIL 0 300p
+Bload VRAIL 0 I=tanh(v(VRAIL)/0.05)*(2u + 8u*0.5*(1 + tanh((v(NRST) - 0.6)/0.05)))
+
+* trim held at code 8
+XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
+
+* first power-up, every supply empty
+.ic v(VSTORE)=0 v(VRAIL)=0 v(NRST)=0 v(xcore.VRECT)=0
 
 .control
 set num_threads=1
-save v(vrect) v(clk) v(vstore) i(vsrc)
-tran 0.2n 2.25u 0 1n
+save v(xcore.VRECT) v(xcore.CLK) v(xcore.xosc.en) v(VSTORE) v(VRAIL) v(NRST)
+tran 50p $&t_stop 0 50p
+wrdata osc.dat v(xcore.VRECT) v(xcore.CLK) v(xcore.xosc.en) v(VSTORE) v(VRAIL) v(NRST)
 
-* full-swing cycles after the ramp
-let t_start = 200n
-let t_stop = t_start + 2u
+* supply arrival
+let t_supply = -1
+meas tran t_supply when v(xcore.VRECT)=$&v_ring rise=1
+if t_supply < 0
+  echo "error: VRECT never reached the ring's level"
+  quit 1
+end
+let t_end = t_supply + t_count
+if t_end > time[length(time) - 1]
+  echo "error: VRECT reached the ring's level too late for a whole count"
+  quit 1
+end
+
+* full swings, from below 0.2 to above 0.8 of VRECT
 let t = time
-let clock = v(clk)
-let supply = v(vrect)
+let clock = v(xcore.CLK)
+let supply = v(xcore.VRECT)
 let n = length(t)
 let k = 0
 let low_seen = 0
 let count = 0
-let first_rise = 0
-let last_rise = 0
 while k < n
-  if t[k] >= t_start
-    if t[k] <= t_stop
+  if t[k] >= t_supply
+    if t[k] <= t_end
       if clock[k] < 0.2 * supply[k]
         let low_seen = 1
       end
@@ -45,28 +74,36 @@ while k < n
         if clock[k] > 0.8 * supply[k]
           let low_seen = 0
           let count = count + 1
-          if count = 1
-            let first_rise = t[k]
-          end
-          let last_rise = t[k]
         end
       end
     end
   end
   let k = k + 1
 end
-echo "cycles = $&count"
 
-* frequency and supply current over the last half of the count
-if count > 2
-  let freq_mhz = (count - 1) / (last_rise - first_rise) / 1e6
-  echo "freq_mhz = $&freq_mhz"
+* levels over the last 100 ns
+let vstore_end = -1
+let vrect_end = -1
+let vrail_end = -1
+let nrst_max = -1
+let t_last = t_stop - 100n
+meas tran vstore_end avg v(VSTORE) from=$&t_last to=$&t_stop
+meas tran vrect_end avg v(xcore.VRECT) from=$&t_last to=$&t_stop
+meas tran vrail_end avg v(VRAIL) from=$&t_last to=$&t_stop
+meas tran nrst_max max v(NRST) from=0 to=$&t_stop
+if vstore_end < 0 | vrect_end < 0 | vrail_end < 0 | nrst_max < -0.1
+  echo "error: a level measure did not run"
+  quit 1
 end
-meas tran irect avg i(vsrc) from=1.2u to=2.2u
-meas tran vrect_avg avg v(vrect) from=1.2u to=2.2u
-let irect_ua = -irect * 1e6
-echo "irect_ua = $&irect_ua"
-echo "vrect_v = $&vrect_avg"
-.endc
 
+let t_supply_us = t_supply*1e6
+let boost = vstore_end - vrect_end
+echo "t_supply_us = $&t_supply_us"
+echo "cycles = $&count"
+echo "vrect_end_v = $&vrect_end"
+echo "vstore_end_v = $&vstore_end"
+echo "vrail_end_v = $&vrail_end"
+echo "boost_v = $&boost"
+echo "nrst_max_v = $&nrst_max"
+.endc
 .end

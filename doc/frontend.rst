@@ -1,0 +1,160 @@
+Front end testbenches
+=====================
+
+Loaded by the pump, the rectifier never reaches its clamp. At -3 dBm it is
+close to a current source of 80 to 115 uA, and the ring and pump pull VRECT
+down to between 0.5 and 0.8 V, depending on the corner and on VSTORE. The osc
+and pump testbenches therefore feed the ring and pump from the RF source
+(50 ohm, -3 dBm at 915 MHz, open-circuit peak sqrt(8 R P)), the L-match in
+``benches/lmatch.inc`` and labhar_rect, for which signoff puts in the
+extracted netlist. Every figure below comes from the schematics of the other
+blocks with the extracted rectifier.
+
+First power-up (osc)
+--------------------
+
+The osc testbench starts the whole core (``labhar_core``, trim pins at code 8)
+from an empty state. The RF is on from t = 0, VSTORE sits on 20 pF, the rail
+has its 300 pF and the MCU is held in reset (2 uA, and 10 uA once NRST
+rises). VSTORE, VRAIL, NRST and VRECT start at 0 V. The run lasts 2.25 us at
+50 ps steps, and the testbench writes ``osc.dat`` (VRECT, CLK, the enable,
+VSTORE, VRAIL and NRST) into its run folder.
+
+The model's block runs find the ring running from 0.5 V at every corner, so
+the supply counts as arrived when VRECT first crosses 0.5 V
+(``t_supply_us``). From then on the testbench counts full clock swings for
+2 us, each from below 0.2 to above 0.8 of the instantaneous VRECT. A run in
+which VRECT never reaches 0.5 V, or reaches it too late for a whole count,
+fails.
+
+The same run gives the first charge of the storage node. Without a clock no
+path can lift VSTORE above VRECT, because the pump's wells and switches
+conduct only from VRECT towards VSTORE. The testbench averages VSTORE and
+VRECT over the last 100 ns and prints the difference as ``boost_v``, and it
+prints the highest NRST of the whole run as ``nrst_max_v``.
+
+================  ==============================  ========  =======  ========
+Figure            Row (limit)                     tt        ss_cold  ff_hot
+================  ==============================  ========  =======  ========
+cycles            osc_startup (at least 5)        29        16       58
+boost_v           charge_from_zero (at least 0)   0.159 V   0.142 V  0.185 V
+nrst_max_v        charge_reset_hold (at most      0.42 mV   0.49 mV  0.34 mV
+                  0.3 V)
+t_supply_us       printed only                    0.110     0.142    0.101
+vrect_end_v       printed only                    0.627 V   0.735 V  0.522 V
+vstore_end_v      printed only                    0.786 V   0.877 V  0.708 V
+vrail_end_v       printed only                    0.096 V   0.057 V  0.132 V
+================  ==============================  ========  =======  ========
+
+The run is ``signoff sim signoff/labhar.toml osc --corner tt,ss_cold,ff_hot
+-j 3 --out build/sim/osc_r4`` (schematic with the extracted rectifier).
+
+The waveforms show VRECT passing 0.5 V about 0.1 us after the RF arrives and
+the ring running from then on without a stop, because the enable follows
+VRECT while VSTORE is low. VSTORE passes VRECT after 0.53 us (ff_hot),
+0.75 us (tt) and 1.07 us (ss_cold). By then the LDO's pass device lets the
+300 pF rail follow VSTORE, and the node rises by about 60 to 80 mV/us, most
+of the charge going to the rail. At ff_hot the pump holds VRECT between 0.49
+and 0.54 V for the whole run, on the ring's 0.5 V level, and the ring still
+runs without a stop. NRST stays below 0.5 mV throughout.
+
+The charge-up of the 10 nF node to the reset release takes about a
+millisecond and stays with the model (model_release, Chain model). This
+testbench replaces the charge testbench, which fed the pump from a fit of the
+rectifier on 470 pF, and the standalone deck that made the 12 us record in
+Harvest at the reset threshold (Start from 0 V). The rectifier's Thevenin fit
+(``make rect-thevenin``) is no longer included by any testbench. It stays
+for quick scratch runs such as the one in that record.
+
+Pump output (pump)
+------------------
+
+The pump testbench runs two copies of the ring and pump in one deck, one
+after the other, so that the two rings do not share one time grid.
+
+The front-end copy is the rectifier, the ring and the pump into VSTORE held
+at 1.8 V by a source. The RF is on from t = 0 and the run lasts 1.8 us at
+50 ps steps. After 1 us the testbench finds the rising edges of the enable
+(``v(xosc.en)``, at half of VRECT). Where the ring runs in bursts, it averages
+the source's current from the first rising edge to the last, which is a whole
+number of burst periods. Where the enable never falls, it averages over whole
+clock cycles from the first rising clock edge after 1 us to the last. It
+prints the output current (``iout_ua``), the number of burst periods
+(``bursts``, 0 for a ring that never stops), the ring's duty and VRECT over
+the same window. The testbench writes ``pump.dat`` into its run folder.
+
+The open copy is the ring and pump fed from the corner's vrect through 100
+ohm, the limiter's clamped output resistance, onto 0.5 pF. It runs first,
+with the RF off, for 2.6 us and gives ``vstore_max_v`` for the specification's
+storage_max, which sets vrect to 1.1 V.
+
+================  ==============================  ========  ========  ========
+Figure            Row (limit)                     tt        ss_cold   ff_hot
+================  ==============================  ========  ========  ========
+iout_ua           pump_iout (at least 13.5 uA)    21.64 uA  19.52 uA  21.93 uA
+vrect_v           printed only                    0.700 V   0.783 V   0.675 V
+bursts            printed only                    0         0         3
+duty              printed only                    1         1         0.653
+window_us         printed only                    0.755     0.718     0.517
+vstore_max_v      storage_max at vrect 1.1 V      3.270 V   3.289 V   3.237 V
+                  (at most 3.3 V)
+================  ==============================  ========  ========  ========
+
+The run is ``signoff sim signoff/labhar.toml pump --corner tt,ss_cold,ff_hot
+-j 3 --out build/sim/pump_final`` (schematic with the extracted rectifier).
+storage_max sets vrect to 1.1 V, so signoff runs the testbench twice a
+corner, once at the corner's own vrect and once at 1.1 V. The front-end copy
+does not see vrect, and both runs gave the same front-end figures. At the
+corner's own vrect the open output peaked at 2.981 V at tt (1.0 V) and
+2.397 V at ss_cold (0.8 V).
+
+At tt and ss_cold the ring runs without a stop from about 0.5 us on, with
+VRECT at 0.70 and 0.78 V, which is where the chain testbench finds it too.
+At ff_hot the ring runs in bursts with a period of 0.17 us, on for 0.11 us
+of each, and VRECT swings between 0.62 and 0.79 V. Averaged over 0.3 us the
+output at tt is steady from 0.6 us on, but at ss_cold it still rises from
+15.7 to 19.3 uA between 0.6 and 1.2 us while the flying capacitors settle,
+which is why the window starts at 1 us. The old testbench's stiff supply
+gave 146 uA at tt and 20.5 uA at ss_cold (LABHAR, Results). The figure now
+follows what the rectifier gives, and the margin on 13.5 uA is 45% at
+ss_cold, the worst corner.
+
+Run time
+--------
+
+Both testbenches run at the project's reltol of 1e-4. We tried 1e-3 on each,
+with everything else in the deck the same, and it moved the figures by more
+than 1%, so it was dropped. For osc the 1e-3 runs were ``signoff sim
+signoff/labhar.toml osc --corner CORNER --out build/sim/osc_r3_CORNER``
+against the 1e-4 runs in ``build/sim/osc_r4``:
+
+=============  ================  ================  ================
+Figure         tt                ss_cold           ff_hot
+=============  ================  ================  ================
+cycles         29 / 29           16 / 15           58 / 58
+boost_v        0.159 / 0.153 V   0.142 / 0.156 V   0.185 / 0.180 V
+nrst_max_v     0.419 / 0.417 mV  0.488 / 0.489 mV  0.342 / 0.341 mV
+CPU            559 / 311 s       525 / 323 s       589 / 325 s
+=============  ================  ================  ================
+
+Each cell gives reltol 1e-4, then 1e-3. For pump the comparison ran on the
+deck with a settling time of 0.8 us, with reltol set to 1e-3 for the
+front-end run alone (``signoff sim signoff/labhar.toml pump --corner
+tt,ss_cold,ff_hot -j 3 --out build/sim/pump_r3``, runs at vrect 1.1 V) and
+at 1e-4 (``signoff sim signoff/labhar.toml pump --corner tt,ss_cold,ff_hot
+--at vrect=1.1 -j 3 --out build/sim/pump_r4``). The runs of pump_r3 at the
+corner's own vrect were stopped, and its open-output figures were lost to a
+deck fault that was then mended. The front end's
+iout_ua was 20.59 against 21.63 uA at tt, 18.15 against 19.34 uA at ss_cold
+and 21.92 against 21.93 uA at ff_hot. The ss_cold run at 1e-4 was voided by
+the open copy's stop (Open pump copy stops on its isolation diode at
+ss_cold), after its front-end run had printed that figure. The front-end runs
+took 3.0 to 3.4 minutes of CPU at 1e-3 and 5.2 to 6.3 minutes at 1e-4.
+
+The CPU times are from one thread each, with three runs sharing the machine
+with other work. At 1e-4 the osc testbench takes 8.8 to 9.8 minutes a corner,
+against the 6 minutes aimed at, and it sets ``minutes = 20``. A pump run takes 5.5 to 7.0 minutes of CPU
+(5.9, 5.5 and 6.3 minutes at the corners' own vrect and 6.6, 6.2 and
+7.0 minutes at 1.1 V, tt, ss_cold and ff_hot), against the 5 minutes aimed
+at, and signoff makes two runs a corner. The pump testbench sets
+``minutes = 15``.
