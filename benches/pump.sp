@@ -1,179 +1,37 @@
-LABHAR pump: ring and pump on the real front end into a 1.8 V storage node, and the open output fed at vrect
-.include $ROOT/benches/lmatch.inc
-
-* available power from 50 ohm, open-circuit peak sqrt(8 R P)
-.param prf_dbm=-3
-.csparam vrf_pk={sqrt(8*50*1e-3*10**(prf_dbm/10))}
-.csparam t_settle=1u
-.csparam t_stop=1.8u
-
-* source and match, off until the second run
-Vrf src_open 0 SIN(0 0 915e6)
-Rsrc src_open src 50
-XMATCH src RFIN lmatch
-
-* rectifier, ring and pump into the storage node held by a source
-Vref vref_src 0 0.6
-Rref vref_src VREF 10k
-XRECT RFIN VRECT VREF 0 labhar_rect
+LABHAR pump: ring and pump fed at vrect, open output
+* Fed through the limiter's clamped output resistance (under 40 ohm in the
+* shunt sweep, ff_hot worst). The output starts at 0 V on a small cap, so it
+* settles within the run.
+Vsupply supply 0 PWL(0 0 100n {vrect})
+Rsupply supply VRECT 100
+Chold VRECT 0 20p
 XOSC VRECT VSTORE CLK CLKB 0 labhar_osc
 XPUMP VRECT CLK CLKB VSTORE 0 labhar_pump
-Vstore VSTORE 0 1.8
-
-* Open output, fed at the corner's vrect through the limiter's clamped output
-* resistance (under 40 ohm in the shunt sweep, ff_hot worst). It starts at 0 V
-* on a small cap, so it settles within the run.
-Vsupply supply_open 0 PWL(0 0 100n {vrect})
-Rsupply supply_open vrect_open 100
-Chold vrect_open 0 20p
-XOSCOPEN vrect_open vstore_open clk_open clkb_open 0 labhar_osc
-XPUMPOPEN vrect_open clk_open clkb_open vstore_open 0 labhar_pump
-Cstore_open vstore_open 0 0.5p
+Cstore VSTORE 0 0.5p
 
 .control
 set num_threads=1
 
-* The no-RF state with VSTORE held is the one that stalls gmin and source
-* stepping at cold crossings (as in the frontend testbench), so we go
-* straight to a transient operating point.
-optran 0 0 0 1n 2u 0
-
-* Two runs, so that the two rings' edges do not share one time grid: the open
-* output first with no RF, then the front end with the open copy unpowered.
 * At ss_cold with vrect at 1.1 V a 1 ns step limit ends in a timestep too
-* small in the open copy's isolation diode when its ring stops, so the limit
-* is 0.5 ns.
-save v(vstore_open)
+* small in the isolation diode when the ring stops, so the limit is 0.5 ns.
+save v(VSTORE)
 tran 0.2n 2.6u 0 0.5n
 if time[length(time) - 1] < 2.6u - 1p
-  echo "error: the open-output run stopped early"
+  echo "error: the run stopped early"
   quit 1
 end
 
 * open-output level, largest value of the run and the last 300 ns
 let vstore_max_v = -1
 let vstore_end_v = -1
-meas tran vstore_max_v max v(vstore_open) from=0 to=2.6u
-meas tran vstore_end_v avg v(vstore_open) from=2.3u to=2.6u
+meas tran vstore_max_v max v(VSTORE) from=0 to=2.6u
+meas tran vstore_end_v avg v(VSTORE) from=2.3u to=2.6u
 if vstore_max_v < 0 | vstore_end_v < 0
   echo "error: an open-output measure did not run"
   quit 1
 end
-
-* Vectors stay with their run's plot, so the open-output figures are kept as
-* variables for the end.
-set open_max = "$&vstore_max_v"
-set open_end = "$&vstore_end_v"
-
-* front end at -3 dBm
-alter @vsupply[pwl] = [ 0 0 100n 0 ]
-alter @vrf[sin] = [ 0 $&vrf_pk 915e6 ]
-save v(VRECT) v(CLK) v(xosc.en) i(Vstore) v(vrect_open)
-tran 50p $&t_stop 0 50p
-if time[length(time) - 1] < t_stop - 1p
-  echo "error: the front-end run stopped early"
-  quit 1
-end
-wrdata pump.dat v(VRECT) v(CLK) v(xosc.en) i(Vstore)
-let open_supply = -1
-meas tran open_supply max v(vrect_open)
-if open_supply < -0.5 | open_supply > 0.05
-  echo "error: the open copy was powered during the front-end run"
-  quit 1
-end
-
-* enable edges after settling, at half of VRECT
-let t = time
-let enable = v(xosc.en)
-let supply = v(VRECT)
-let n = length(t)
-let k = 0
-let started = 0
-let enable_high = 0
-let enable_rises = 0
-let enable_falls = 0
-let first_rise = -1
-let last_rise = -1
-let enable_at_start = 0
-while k < n
-  if t[k] >= t_settle
-    let enable_now = enable[k] gt 0.5*supply[k]
-    if started > 0
-      if enable_now > enable_high
-        let enable_rises = enable_rises + 1
-        if enable_rises = 1
-          let first_rise = t[k]
-        end
-        let last_rise = t[k]
-      end
-      if enable_now < enable_high
-        let enable_falls = enable_falls + 1
-      end
-    else
-      let started = 1
-      let enable_at_start = enable_now
-    end
-    let enable_high = enable_now
-  end
-  let k = k + 1
-end
-
-* Bursts: whole burst periods, from the first rising edge of the enable to
-* the last. A ring that never stops: whole clock cycles. A ring stopped
-* throughout: the whole window. One edge alone voids the run.
-let window_start = -1
-let window_stop = -1
-let bursts = enable_rises - 1
-if enable_rises >= 2
-  let window_start = first_rise
-  let window_stop = last_rise
-else
-  if enable_rises = 0 & enable_falls = 0 & enable_at_start > 0
-    let bursts = 0
-    let vrect_settled = -1
-    meas tran vrect_settled avg v(VRECT) from=$&t_settle to=$&t_stop
-    let half = 0.5*vrect_settled
-    meas tran window_start when v(CLK)=$&half rise=1 from=$&t_settle
-    meas tran window_stop when v(CLK)=$&half rise=last
-  else
-    if enable_rises = 0 & enable_falls = 0
-      let bursts = 0
-      let window_start = t_settle
-      let window_stop = t_stop
-    else
-      echo "error: the enable switched too few times to average over whole burst periods"
-      quit 1
-    end
-  end
-end
-if window_start < 0 | window_stop < window_start + 0.3u
-  echo "error: the averaging window spans under 0.3 us"
-  quit 1
-end
-
-* output current, ring duty and VRECT over the window
-let enable_state = v(xosc.en) gt 0.5*v(VRECT)
-let charge = 1
-let duty = -1
-let vrect_avg = -1
-meas tran charge integ i(Vstore) from=window_start to=window_stop
-meas tran duty avg enable_state from=window_start to=window_stop
-meas tran vrect_avg avg v(VRECT) from=window_start to=window_stop
-if charge > 0.5 | duty < 0 | vrect_avg < 0
-  echo "error: a measure over the window did not run"
-  quit 1
-end
-let window = window_stop - window_start
-let iout_ua = charge/window*1e6
-let window_us = window*1e6
-echo "window_us = $&window_us"
-echo "bursts = $&bursts"
-echo "duty = $&duty"
-echo "vrect_v = $&vrect_avg"
-echo "iout_ua = $&iout_ua"
-
-echo "vstore_max_v = $open_max"
-echo "vstore_end_v = $open_end"
+echo "vstore_max_v = $&vstore_max_v"
+echo "vstore_end_v = $&vstore_end_v"
 .endc
 
 .end

@@ -37,15 +37,22 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 
 .control
 set num_threads=1
+
+* At ss_cold the operating point lands with the LDO short of regulation (rail
+* near 1.09 V) and the rail takes tens of microseconds to recover, so the
+* operating point is a 500 us transient with no RF, from which the rail
+* starts regulated at every corner.
+optran 0 0 0 0.1u 500u 0
+
 save v(VSTORE) v(VRAIL) v(NRST) v(xcore.VRECT) v(xcore.xosc.en) i(Vhold)
-tran 50p 3.5u 0 50p
+tran 50p 2.5u 0 50p
 wrdata store.dat v(xcore.VRECT) v(xcore.xosc.en) i(Vhold) v(VRAIL)
 
 * Where the ring runs in bursts, the window runs from one rising edge of the
 * enable to a later one, so it holds whole burst periods. Where the enable
 * never falls after settling, the ring runs without a break and the window is
 * the whole span after settling.
-let t_settle = 2.5u
+let t_settle = 1.5u
 let t_end = time[length(time) - 1]
 let vrect_mid = 0.5*v(xcore.VRECT)[length(time) - 1]
 let en_high = v(xcore.xosc.en) gt vrect_mid
@@ -128,6 +135,10 @@ echo "rail_drift_mv = $&rail_drift"
 echo "vrect_v = $&vrect_avg"
 if nrst_avg > 0.2*rail_end and nrst_avg < 0.8*rail_end
   echo "NRST sits between 20% and 80% of the rail: the run is void"
+  quit 1
+end
+if abs(rail_end - 1.2) > 0.012
+  echo "error: the rail is more than 1% from 1.2 V, so the LDO is not regulating"
   quit 1
 end
 if abs(rail_drift) > 3
