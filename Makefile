@@ -9,7 +9,7 @@ CROSSINGS := crossings/labhar_crossings.toml
 CROSSING_CORNERS := ss_cold_lowres,ff_hot_highres,ff_hot_lowstore,ss_cold_fullstore
 CROSSING_BENCHES := frontend osc pump startup loop droop por
 
-.PHONY: all build gmid layout layout-png chain lmatch rect-thevenin limiter model model-charge crossings test pytest signoff datasheet characteristics clean
+.PHONY: all build gmid layout layout-png chain lmatch rect-thevenin limiter model model-charge model-levels crossings test pytest signoff datasheet characteristics clean
 
 all: build chain
 
@@ -47,9 +47,15 @@ limiter:
 model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
 
+# model against the transistors with the storage node held at 1.8 and 2.4 V, typical corner,
+# outside CI; the figures are recorded in doc/model.rst
+model-levels: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at v_hold=1.8,2.4 --out build/model_levels
+
 # charge-up record from 0 V at every corner, traced in each run folder's charge.dat
+# one corner at a time, because each run keeps its own pool of ngspice runs
 model-charge: build
-	$(SIGNOFF) sim $(CONFIG) model_charge --corner tt,ss_cold,ff_hot -j 3 --out build/model_charge
+	$(SIGNOFF) sim $(CONFIG) model_charge --corner tt,ss_cold,ff_hot --out build/model_charge
 
 test: pytest signoff
 

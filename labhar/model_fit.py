@@ -35,6 +35,24 @@ def read_figures(text, names):
     return found
 
 
+def deck_copy(text, params, substitutions):
+    """A run's copy of a plain deck: each named .param line gets its value and each $NAME its path."""
+    lines = text.splitlines()
+    for name, value in params.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=")
+        found = [k for k, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise ValueError(f"the deck holds {len(found)} .param lines for {name}, expected one")
+        lines[found[0]] = f".param {name}={value:.6g}"
+    copy = "\n".join(lines) + "\n"
+    for name in sorted(substitutions, key=len, reverse=True):
+        copy = copy.replace(f"${name}", str(substitutions[name]))
+    left = re.findall(r"\$[A-Z_]{2,}", copy)
+    if left:
+        raise ValueError("the deck names paths that were not given: " + ", ".join(sorted(set(left))))
+    return copy
+
+
 def read_columns(path, vectors):
     """Vectors of an ngspice wrdata file, which pairs each with its own scale column."""
     try:
@@ -104,23 +122,109 @@ def clamp(volts, shunt_ua):
     return v_low - CLAMP_LOW_UA * 1e-6 * resistance, resistance
 
 
-def pump_level(points):
-    """Pump at one VRECT from (VSTORE, Iout, Iin) points with the ring running.
+def pump_grid(points):
+    """Pump table from (VRECT, ratio, Iout, Iin) points with the ring running, where each
+    level is run at VSTORE = ratio x VRECT. Every level must hold the same ratios, and the
+    output must fall as VSTORE rises. Returns the levels, the ratios and the Iout and Iin
+    tables (uA), one row a level."""
+    if not points:
+        raise ValueError("the pump table is empty")
+    rows = {}
+    for vrect, ratio, iout, iin in points:
+        values = (vrect, ratio, iout, iin)
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError("pump points must be numbers")
+        row = rows.setdefault(vrect, {})
+        if ratio in row:
+            raise ValueError(f"the pump point at {vrect} V, ratio {ratio} is given twice")
+        row[ratio] = (iout, iin)
+    levels = sorted(rows)
+    ratios = sorted(rows[levels[0]])
+    if len(levels) < 2 or len(ratios) < 2:
+        raise ValueError("the pump table needs two or more levels and two or more ratios")
+    iout_table, iin_table = [], []
+    for level in levels:
+        if sorted(rows[level]) != ratios:
+            raise ValueError(f"the pump level at {level} V lacks ratios that the others hold")
+        iout = [rows[level][ratio][0] for ratio in ratios]
+        iin = [rows[level][ratio][1] for ratio in ratios]
+        # A near-idle level can wobble by a little settling error, so a rise of 1%
+        # of its largest output is let through.
+        tolerance = 0.01 * max(abs(value) for value in iout)
+        if any(later > earlier + tolerance for earlier, later in zip(iout, iout[1:])):
+            raise ValueError(f"the pump's output rises with VSTORE at {level} V")
+        if any(value <= 0 for value in iin):
+            raise ValueError(f"the pump draws no current from VRECT at {level} V")
+        iout_table.append(iout)
+        iin_table.append(iin)
+    return levels, ratios, iout_table, iin_table
 
-    Iout = (Voc - VSTORE)/Rout and Iin = gain Iout + Iq. Returns Voc (V), Rout (ohm),
-    gain and Iq (uA).
-    """
-    if len(points) < 2:
-        raise ValueError("the pump needs two storage levels at each VRECT")
-    vstore, iout, iin = (np.asarray(column, dtype=float) for column in zip(*points))
-    intercept, slope = line_fit(vstore, iout * 1e-6)
-    if slope >= 0:
-        raise ValueError("the pump's output must fall as VSTORE rises")
-    resistance = -1 / slope
-    iq, gain = line_fit(iout, iin)
-    if gain <= 0:
-        raise ValueError("the pump's input current must rise with its output")
-    return intercept * resistance, resistance, gain, iq
+
+def crossings(time, signal, threshold):
+    """Times where signal crosses threshold (both arrays of the same length), rising and falling."""
+    above = signal > threshold
+    margin = signal - threshold
+    rises, falls = [], []
+    for k in np.flatnonzero(above[1:] != above[:-1]):
+        share = margin[k] / (margin[k] - margin[k + 1])
+        moment = float(time[k] + share * (time[k + 1] - time[k]))
+        (rises if above[k + 1] else falls).append(moment)
+    return rises, falls
+
+
+def burst_window(time, enable, vrect, start, stop):
+    """Averaging window over whole burst periods of the ring's enable within [start, stop].
+
+    The enable is high above half of VRECT. Where it falls within the span, the window runs
+    from its first rising edge to its last one there. Where it never falls, the ring runs
+    (or rests) throughout, and the window is the whole span. Returns the window's ends,
+    the number of bursts that start in it and the ring's duty over it."""
+    time = np.asarray(time, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    vrect = np.asarray(vrect, dtype=float)
+    if not (time.shape == enable.shape == vrect.shape) or time.size < 3:
+        raise ValueError("the enable, VRECT and time must be equal arrays of three or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(enable)) and np.all(np.isfinite(vrect))):
+        raise ValueError("the waveform holds values that are not numbers")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform's time must rise")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("the span lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    rises, falls = crossings(time[inside], enable[inside], 0.5 * vrect[inside])
+    if falls:
+        if len(rises) < 2:
+            raise ValueError("the enable falls in the span, but rises fewer than twice")
+        first, last = rises[0], rises[-1]
+        bursts = len(rises) - 1
+        running = True
+    else:
+        first, last = float(start), float(stop)
+        bursts = 0
+        running = bool(np.interp(start, time, enable) > 0.5 * np.interp(start, time, vrect))
+
+    # high time from the edges themselves
+    edges = sorted([(moment, True) for moment in rises] + [(moment, False) for moment in falls])
+    high, since = 0.0, first
+    for moment, rise in edges:
+        if not first < moment <= last:
+            continue
+        if running:
+            high += moment - since
+        running, since = rise, moment
+    if running:
+        high += last - since
+    return {"start": first, "stop": last, "bursts": bursts, "duty": high / (last - first)}
+
+
+def window_average(time, values, start, stop):
+    """Mean of a sampled signal from start to stop, by the trapezoid rule on the samples
+    with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    scale = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside],
+                              [np.interp(stop, time, values)]))
+    return float(np.trapezoid(samples, scale) / (stop - start))
 
 
 def window_mean(scale, values, centre, half_width):
@@ -188,21 +292,14 @@ def ring_minimum(running, stopped):
 
 
 def chain_params(rect_levels, rect_currents, volts, shunt, crect_pf,
-                 pump_table, pump_stopped, pump_off, enable, v_hold, supply):
+                 pump_points, pump_stopped, pump_off, enable, v_hold, supply):
     # The held runs already carry the shunt's draw below its knee.
     knee, r_clamp = clamp(volts, shunt)
     vth, rth = thevenin(rect_levels, rect_currents)
     if crect_pf <= 0:
         raise ValueError("the rectifier's output capacitance must be positive")
 
-    levels, voc, rout, gain, iq = [], [], [], [], []
-    for vrect, points in sorted(pump_table):
-        fit = pump_level(points)
-        levels.append(vrect)
-        voc.append(fit[0])
-        rout.append(fit[1] / 1e3)
-        gain.append(fit[2])
-        iq.append(fit[3])
+    levels, ratios, iout, iin = pump_grid(pump_points)
     ring_min = ring_minimum(levels, pump_stopped)
 
     v_stop, v_start = enable["v_stop"], enable["v_start"]
@@ -212,6 +309,8 @@ def chain_params(rect_levels, rect_currents, volts, shunt, crect_pf,
         raise ValueError("the reset must release above the level where it asserts")
     if pump_off["iout_ua"] > 0:
         raise ValueError("the stopped pump cannot charge the storage node")
+    if pump_off["divider_us"] <= 0:
+        raise ValueError("the enable's storage divider must draw from the storage node")
 
     scalars = {
         "RECT_VTH_V": vth,
@@ -221,6 +320,7 @@ def chain_params(rect_levels, rect_currents, volts, shunt, crect_pf,
         "LIMIT_R_KOHM": r_clamp / 1e3,
         "PUMP_OFF_G_US": -pump_off["iout_ua"] / v_hold,
         "PUMP_OFF_IN_UA": pump_off["iin_ua"],
+        "DIVIDER_G_US": pump_off["divider_us"],
         "RING_MIN_V": ring_min,
         "RING_STOP_RATIO": v_stop / v_hold,
         "RING_START_RATIO": v_start / v_hold,
@@ -232,10 +332,9 @@ def chain_params(rect_levels, rect_currents, volts, shunt, crect_pf,
     }
     tables = {
         "pump_vrect_v": levels,
-        "pump_voc_v": voc,
-        "pump_rout_kohm": rout,
-        "pump_gain": gain,
-        "pump_iq_ua": iq,
+        "pump_ratio": ratios,
+        "pump_iout_ua": [value for row in iout for value in row],
+        "pump_iin_ua": [value for row in iin for value in row],
         "side_vstore_v": supply["side_levels"],
         "side_ua": supply["side_ua"],
     }
@@ -246,12 +345,17 @@ def params_include(params):
     lines = ["// generated by benches/model.py from block runs at this corner"]
     for name, value in params.scalars.items():
         lines.append(f"localparam real {name} = {value:.9g};")
-    sizes = {len(values) for name, values in params.tables.items() if name.startswith("pump")}
-    if len(sizes) != 1:
-        raise ValueError("the pump tables must have one length")
-    lines.append(f"localparam int PUMP_LEVELS = {sizes.pop()};")
-    lines.append(f"localparam int SIDE_LEVELS = {len(params.tables['side_ua'])};")
-    for name, values in params.tables.items():
+    tables = params.tables
+    levels, ratios = len(tables["pump_vrect_v"]), len(tables["pump_ratio"])
+    for name in ("pump_iout_ua", "pump_iin_ua"):
+        if len(tables[name]) != levels * ratios:
+            raise ValueError(f"{name} must hold one figure for each level and ratio")
+    if len(tables["side_ua"]) != len(tables["side_vstore_v"]):
+        raise ValueError("the side currents must have one figure for each storage level")
+    lines.append(f"localparam int PUMP_LEVELS = {levels};")
+    lines.append(f"localparam int PUMP_RATIOS = {ratios};")
+    lines.append(f"localparam int SIDE_LEVELS = {len(tables['side_ua'])};")
+    for name, values in tables.items():
         lines.append(f"function automatic real {name}(input int k);")
         lines.append("  case (k)")
         for k, value in enumerate(values):
@@ -260,6 +364,32 @@ def params_include(params):
         lines.append("  endcase")
         lines.append("endfunction")
     return "\n".join(lines) + "\n"
+
+
+def reference_figures(path, start, stop):
+    """Transistor reference over whole burst periods in [start, stop] (s) from its wrdata file,
+    with VRECT, the enable, CLK, VRAIL, NRST and the hold current (A, positive into the source).
+    A run whose NRST sits between 20% and 80% of the rail, or whose rail drifts by more than
+    3 mV over the window, is void."""
+    time, (vrect, enable, _, vrail, nrst, hold) = read_columns(path, 6)
+    window = burst_window(time, enable, vrect, start, stop)
+    first, last = window["start"], window["stop"]
+    rail = float(np.interp(last, time, vrail))
+    drift_mv = 1e3 * (rail - float(np.interp(first, time, vrail)))
+    nrst_mean = window_average(time, nrst, first, last)
+    if 0.2 * rail < nrst_mean < 0.8 * rail:
+        raise ValueError("NRST sits between 20% and 80% of the rail, so the run is void")
+    if abs(drift_mv) > 3:
+        raise ValueError(f"the rail drifts by {drift_mv:.2f} mV over the window, so it is not settled")
+    return {
+        "i_store_ua": 1e6 * window_average(time, hold, first, last),
+        "vrect_v": window_average(time, vrect, first, last),
+        "rail_v": rail,
+        "nrst_v": nrst_mean,
+        "bursts": window["bursts"],
+        "duty": window["duty"],
+        "window_us": 1e6 * (last - first),
+    }
 
 
 def read_charge(text):

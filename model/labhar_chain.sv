@@ -1,8 +1,9 @@
 // Real-number model of the LABHAR chain (volts, microamps, picofarads, nanoseconds).
 // We step two nodes, VRECT on the rectifier's output capacitance and VSTORE on the
 // storage capacitor, with the block currents that the model bench fitted at this corner.
-// The pump moves charge only while the enable comparator lets the ring run, and the LDO,
-// the bias, the reset comparator and the MCU draw from VSTORE.
+// The pump moves charge only while the enable comparator lets the ring run, from a table
+// over VRECT and VSTORE, and the LDO, the bias, the reset comparator, the enable's own
+// divider and the MCU draw from VSTORE.
 `timescale 1ns/1ps
 
 module labhar_chain #(
@@ -21,6 +22,7 @@ module labhar_chain #(
   output real charge_pc,
   output real vrect_vns,
   output real ring_ns,
+  output int  ring_starts,
   output reg  nrst,
   output reg  ring
 );
@@ -42,21 +44,28 @@ module labhar_chain #(
   );
 
   real level_v [0:PUMP_LEVELS-1];
-  real voc_v [0:PUMP_LEVELS-1];
-  real rout_kohm [0:PUMP_LEVELS-1];
-  real gain [0:PUMP_LEVELS-1];
-  real iq_ua [0:PUMP_LEVELS-1];
+  real ratio [0:PUMP_RATIOS-1];
+  real out_ua [0:PUMP_LEVELS*PUMP_RATIOS-1];
+  real in_ua [0:PUMP_LEVELS*PUMP_RATIOS-1];
   real side_v [0:SIDE_LEVELS-1];
   real side_i [0:SIDE_LEVELS-1];
   reg started;
 
+  // v00 at (k, j), v01 at (k, j + 1), v10 at (k + 1, j) and v11 at (k + 1, j + 1)
+  function automatic real bilinear(input real v00, input real v01, input real v10, input real v11,
+                                   input real share, input real part);
+    real low, high;
+    low = v00 + part * (v01 - v00);
+    high = v10 + part * (v11 - v10);
+    return low + share * (high - low);
+  endfunction
+
   initial begin
-    for (int k = 0; k < PUMP_LEVELS; k++) begin
-      level_v[k] = pump_vrect_v(k);
-      voc_v[k] = pump_voc_v(k);
-      rout_kohm[k] = pump_rout_kohm(k);
-      gain[k] = pump_gain(k);
-      iq_ua[k] = pump_iq_ua(k);
+    for (int k = 0; k < PUMP_LEVELS; k++) level_v[k] = pump_vrect_v(k);
+    for (int j = 0; j < PUMP_RATIOS; j++) ratio[j] = pump_ratio(j);
+    for (int k = 0; k < PUMP_LEVELS * PUMP_RATIOS; k++) begin
+      out_ua[k] = pump_iout_ua(k);
+      in_ua[k] = pump_iin_ua(k);
     end
     for (int k = 0; k < SIDE_LEVELS; k++) begin
       side_v[k] = side_vstore_v(k);
@@ -72,11 +81,12 @@ module labhar_chain #(
     charge_pc = 0.0;
     vrect_vns = 0.0;
     ring_ns = 0.0;
+    ring_starts = 0;
   end
 
   always #(STEP_NS) begin
-    int k;
-    real share, voc, rout, pump_gain, iq;
+    int k, j, base;
+    real level, store_ratio, share, part;
 
     // state at the first step, once the testbench has set its inputs
     if (!started) begin
@@ -91,22 +101,30 @@ module labhar_chain #(
 
     // enable comparator with hysteresis, and the ring's own minimum supply
     if (ring && (vrect < RING_STOP_RATIO * vstore || vrect < RING_MIN_V)) ring = 1'b0;
-    else if (!ring && vrect > RING_START_RATIO * vstore && vrect >= RING_MIN_V) ring = 1'b1;
+    else if (!ring && vrect > RING_START_RATIO * vstore && vrect >= RING_MIN_V) begin
+      ring = 1'b1;
+      ring_starts++;
+    end
 
-    // pump, linear in VRECT between the levels and held at the end levels
+    // Pump, bilinear in VRECT and VSTORE / VRECT between the characterised points.
+    // Outside the grid both are clamped to its edges, so no figure is extrapolated.
     if (ring) begin
+      level = vrect < level_v[0] ? level_v[0] : vrect;
+      if (level > level_v[PUMP_LEVELS - 1]) level = level_v[PUMP_LEVELS - 1];
       k = 0;
-      while (k < PUMP_LEVELS - 2 && vrect > level_v[k + 1]) k++;
-      share = (vrect - level_v[k]) / (level_v[k + 1] - level_v[k]);
-      if (share < 0.0) share = 0.0;
-      if (share > 1.0) share = 1.0;
-      voc = voc_v[k] + share * (voc_v[k + 1] - voc_v[k]);
-      rout = rout_kohm[k] + share * (rout_kohm[k + 1] - rout_kohm[k]);
-      pump_gain = gain[k] + share * (gain[k + 1] - gain[k]);
-      iq = iq_ua[k] + share * (iq_ua[k + 1] - iq_ua[k]);
-      iout_ua = 1e3 * (voc - vstore) / rout;
-      iin_ua = pump_gain * iout_ua + iq;
-      if (iin_ua < 0.0) iin_ua = 0.0;
+      while (k < PUMP_LEVELS - 2 && level > level_v[k + 1]) k++;
+      share = (level - level_v[k]) / (level_v[k + 1] - level_v[k]);
+      store_ratio = vstore / level;
+      if (store_ratio < ratio[0]) store_ratio = ratio[0];
+      if (store_ratio > ratio[PUMP_RATIOS - 1]) store_ratio = ratio[PUMP_RATIOS - 1];
+      j = 0;
+      while (j < PUMP_RATIOS - 2 && store_ratio > ratio[j + 1]) j++;
+      part = (store_ratio - ratio[j]) / (ratio[j + 1] - ratio[j]);
+      base = k * PUMP_RATIOS + j;
+      iout_ua = bilinear(out_ua[base], out_ua[base + 1], out_ua[base + PUMP_RATIOS],
+                         out_ua[base + PUMP_RATIOS + 1], share, part);
+      iin_ua = bilinear(in_ua[base], in_ua[base + 1], in_ua[base + PUMP_RATIOS],
+                        in_ua[base + PUMP_RATIOS + 1], share, part);
     end else begin
       iout_ua = -PUMP_OFF_G_US * vstore;
       iin_ua = PUMP_OFF_IN_UA;
@@ -128,8 +146,8 @@ module labhar_chain #(
                  * (side_i[k + 1] - side_i[k]);
     end
 
-    // node updates
-    istore_ua = iout_ua - ildo_ua - iside_ua;
+    // node updates, with the enable's storage divider always on VSTORE
+    istore_ua = iout_ua - DIVIDER_G_US * vstore - ildo_ua - iside_ua;
     charge_pc += 1e-3 * STEP_NS * istore_ua;
     vrect_vns += STEP_NS * vrect;
     if (ring) ring_ns += STEP_NS;

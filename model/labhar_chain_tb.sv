@@ -35,6 +35,7 @@ module labhar_chain_tb;
 
   string mode;
   real charge_start, vrect_start, ring_start;
+  int starts_start;
   real vpast, release_us;
   reg released, held;
   integer trace;
@@ -55,10 +56,12 @@ module labhar_chain_tb;
       charge_start = chain.charge_pc;
       vrect_start = chain.vrect_vns;
       ring_start = chain.ring_ns;
+      starts_start = chain.ring_starts;
       #(HOLD_AVERAGE_US * 1e3);
       if (nrst !== 1'b1) $fatal(1, "the reset asserted while the storage node was held");
       $display("vrect_v = %.5f", (chain.vrect_vns - vrect_start) / (HOLD_AVERAGE_US * 1e3));
       $display("ring_duty = %.4f", (chain.ring_ns - ring_start) / (HOLD_AVERAGE_US * 1e3));
+      $display("ring_starts = %0d", chain.ring_starts - starts_start);
       $display("i_store_ua = %.5f", (chain.charge_pc - charge_start) / HOLD_AVERAGE_US);
       $finish;
     end else if (mode == "charge") begin

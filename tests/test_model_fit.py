@@ -67,21 +67,190 @@ def test_limiter_curve_removes_displacement(tmp_path):
     assert shunt[5:-5] == pytest.approx(3.0, abs=1e-6)
 
 
-def test_pump_level_recovers_converter():
-    # Voc 2.2 V, 20 kohm, gain 3.2, 15 uA of its own
+def grid_points(levels=(0.5, 0.7, 0.9), ratios=(0.0, 1.5, 2.8)):
+    # output falls linearly to zero at 3 VRECT, input is three times the output plus 20 uA
     points = []
-    for vstore in (0.8, 2.0):
-        iout = (2.2 - vstore) / 20e3 * 1e6
-        points.append((vstore, iout, 3.2 * iout + 15))
-    voc, rout, gain, iq = model_fit.pump_level(points)
-    assert (voc, rout, gain, iq) == pytest.approx((2.2, 20e3, 3.2, 15))
-    # same in the other order
-    assert model_fit.pump_level(points[::-1]) == pytest.approx((2.2, 20e3, 3.2, 15))
+    for level in levels:
+        for ratio in ratios:
+            iout = 100 * level * (3 - ratio)
+            points.append((level, ratio, iout, 3 * iout + 20))
+    return points
 
 
-def test_pump_output_rising_with_storage_fails():
+def test_pump_grid_tables_by_level_and_ratio():
+    levels, ratios, iout, iin = model_fit.pump_grid(grid_points())
+    assert levels == [0.5, 0.7, 0.9]
+    assert ratios == [0.0, 1.5, 2.8]
+    assert iout[1] == pytest.approx([210, 105, 14])
+    assert iin[2] == pytest.approx([830, 425, 74])
+
+
+def test_pump_grid_in_any_order():
+    points = grid_points()
+    assert model_fit.pump_grid(points[::-1]) == model_fit.pump_grid(points)
+    shuffled = [points[k] for k in (4, 0, 8, 2, 6, 1, 7, 3, 5)]
+    assert model_fit.pump_grid(shuffled) == model_fit.pump_grid(points)
+
+
+def test_pump_grid_with_a_missing_point_fails():
+    points = grid_points()
     with pytest.raises(ValueError):
-        model_fit.pump_level([(0.8, 10.0, 40.0), (2.0, 30.0, 100.0)])
+        model_fit.pump_grid(points[:-1])
+    with pytest.raises(ValueError):
+        model_fit.pump_grid(points + [points[0]])
+    with pytest.raises(ValueError):
+        model_fit.pump_grid([])
+    with pytest.raises(ValueError):
+        model_fit.pump_grid(grid_points(levels=(0.7,)))
+
+
+def test_pump_grid_output_rising_with_storage_fails():
+    points = grid_points()
+    # the 0.7 V level at ratio 1.5 above its empty-node output
+    points[4] = (0.7, 1.5, 230.0, 710.0)
+    with pytest.raises(ValueError):
+        model_fit.pump_grid(points)
+
+
+def test_pump_grid_garbled_point_fails():
+    points = grid_points()
+    points[3] = (0.7, 0.0, float("nan"), 650.0)
+    with pytest.raises(ValueError):
+        model_fit.pump_grid(points)
+    points = grid_points()
+    points[3] = (0.7, 0.0, 210.0, 0.0)
+    with pytest.raises(ValueError):
+        model_fit.pump_grid(points)
+
+
+def test_params_include_flattens_level_by_level():
+    levels, ratios, iout, iin = model_fit.pump_grid(grid_points())
+    params = model_fit.ChainParams({"RING_MIN_V": 0.5}, {
+        "pump_vrect_v": levels, "pump_ratio": ratios,
+        "pump_iout_ua": [value for row in iout for value in row],
+        "pump_iin_ua": [value for row in iin for value in row],
+        "side_vstore_v": [1.0, 2.0], "side_ua": [0.5, 1.0]})
+    text = model_fit.params_include(params)
+    assert "localparam int PUMP_LEVELS = 3;" in text
+    assert "localparam int PUMP_RATIOS = 3;" in text
+    # level 0.7 V (second row), ratio 2.8 (third column)
+    assert "    5: pump_iout_ua = 14;" in text
+    params.tables["pump_iin_ua"] = params.tables["pump_iin_ua"][:-1]
+    with pytest.raises(ValueError):
+        model_fit.params_include(params)
+
+
+DECK = """LABHAR model: test deck
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/lmatch.inc
+.param v_level=0.8
+.param v_store=2.0
+Vrect VRECT 0 {v_level}
+"""
+
+
+def test_deck_copy_sets_params_and_paths():
+    copy = model_fit.deck_copy(DECK, {"v_level": 0.7, "v_store": 1.89},
+                               {"SIGNOFF_HEADER": "/run/header.spice",
+                                "SIGNOFF_NETLIST": "/run/cells.spice", "ROOT": "/project"})
+    lines = copy.splitlines()
+    assert lines[0] == "LABHAR model: test deck"
+    assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice",
+                          ".include /project/benches/lmatch.inc"]
+    assert ".param v_level=0.7" in lines
+    assert ".param v_store=1.89" in lines
+    assert "Vrect VRECT 0 {v_level}" in lines
+
+
+def test_deck_copy_with_unknown_param_or_path_fails():
+    paths = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "ROOT": "r"}
+    with pytest.raises(ValueError):
+        model_fit.deck_copy(DECK, {"v_hold": 2.0}, paths)
+    with pytest.raises(ValueError):
+        model_fit.deck_copy(DECK + ".param v_level=0.9\n", {"v_level": 0.7}, paths)
+    with pytest.raises(ValueError):
+        model_fit.deck_copy(DECK, {"v_level": 0.7}, {"SIGNOFF_HEADER": "h", "ROOT": "r"})
+
+
+def test_crossings_both_ways():
+    time = np.linspace(0, 10, 11)
+    signal = np.array([0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0], dtype=float)
+    rises, falls = model_fit.crossings(time, signal, np.full(11, 0.25))
+    assert rises == pytest.approx([1.25, 6.25])
+    assert falls == pytest.approx([4.75, 8.75])
+    # the same signal upside down swaps the edges
+    rises, falls = model_fit.crossings(time, 1 - signal, np.full(11, 0.75))
+    assert rises == pytest.approx([4.75, 8.75])
+    assert falls == pytest.approx([1.25, 6.25])
+
+
+def test_reference_over_whole_bursts():
+    # 127 ns bursts, enable high 74 ns of each, +25 uA while high and -15 uA while low
+    figures = model_fit.reference_figures(CASES / "model_reference.dat", 2.5e-6, 3.5e-6)
+    duty = 74 / 127
+    assert figures["bursts"] == 7
+    assert figures["window_us"] == pytest.approx(7 * 0.127)
+    assert figures["duty"] == pytest.approx(duty, rel=1e-3)
+    assert figures["i_store_ua"] == pytest.approx(25 * duty - 15 * (1 - duty), rel=2e-3)
+    assert figures["vrect_v"] == pytest.approx(0.75, abs=1e-3)
+    assert figures["rail_v"] == pytest.approx(1.1998)
+
+
+def test_burst_window_differs_from_the_span():
+    # the whole span gains part of a burst, and the burst window does not
+    time, (vrect, enable, _, _, _, hold) = model_fit.read_columns(CASES / "model_reference.dat", 6)
+    span = model_fit.window_average(time, hold, 2.5e-6, 3.5e-6) * 1e6
+    whole = model_fit.reference_figures(CASES / "model_reference.dat", 2.5e-6, 3.5e-6)["i_store_ua"]
+    assert abs(span - whole) > 0.2
+
+
+def test_burst_window_with_the_ring_running_throughout():
+    time = np.linspace(0, 1e-6, 1001)
+    vrect = np.full_like(time, 0.8)
+    window = model_fit.burst_window(time, vrect.copy(), vrect, 0.2e-6, 0.9e-6)
+    assert (window["start"], window["stop"]) == pytest.approx((0.2e-6, 0.9e-6))
+    assert window["bursts"] == 0
+    assert window["duty"] == pytest.approx(1.0)
+    window = model_fit.burst_window(time, 0 * vrect, vrect, 0.2e-6, 0.9e-6)
+    assert window["duty"] == pytest.approx(0.0)
+
+
+def test_burst_window_with_one_rise_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    vrect = np.full_like(time, 0.8)
+    enable = np.where((time > 0.3e-6) & (time < 0.5e-6), 0.0, 0.8)
+    with pytest.raises(ValueError):
+        model_fit.burst_window(time, enable, vrect, 0.2e-6, 0.9e-6)
+    with pytest.raises(ValueError):
+        model_fit.burst_window(time, enable, vrect, 0.2e-6, 1.2e-6)
+    with pytest.raises(ValueError):
+        model_fit.burst_window(time[::-1], enable, vrect, 0.2e-6, 0.9e-6)
+
+
+def test_void_or_missing_reference_fails(tmp_path):
+    data = np.loadtxt(CASES / "model_reference.dat")
+    # NRST half-way up the rail
+    halfway = data.copy()
+    halfway[:, 9] = 0.6
+    path = tmp_path / "halfway.dat"
+    np.savetxt(path, halfway)
+    with pytest.raises(ValueError):
+        model_fit.reference_figures(path, 2.5e-6, 3.5e-6)
+    # rail falling by 10 mV over the window
+    drifting = data.copy()
+    drifting[:, 7] = 1.2 - 0.01 * (data[:, 0] - 2.5e-6) / 1e-6
+    path = tmp_path / "drifting.dat"
+    np.savetxt(path, drifting)
+    with pytest.raises(ValueError):
+        model_fit.reference_figures(path, 2.5e-6, 3.5e-6)
+    with pytest.raises(ValueError):
+        model_fit.reference_figures(tmp_path / "absent.dat", 2.5e-6, 3.5e-6)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join((CASES / "model_reference.dat").read_text().splitlines()[:50]
+                                 + ["2.6e-06 0.75 x"]) + "\n")
+    with pytest.raises(ValueError):
+        model_fit.reference_figures(garbled, 2.5e-6, 3.5e-6)
 
 
 def test_supply_figures_from_ramp():
@@ -195,7 +364,6 @@ def test_missing_or_garbled_charge_trace_fails(tmp_path):
     backwards.write_text("5.000 0.0 0.0 0.0 0.0\n0.000 0.01 0.0 0.0 0.9\n")
     with pytest.raises(ValueError):
         model_fit.read_trace(backwards)
-
 
 
 def test_ring_minimum_is_lowest_running_level():

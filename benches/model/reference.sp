@@ -1,0 +1,39 @@
+LABHAR model reference: whole core at -3 dBm, VSTORE held, reset released
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/ip/labhar_core.spice
+.include $ROOT/benches/lmatch.inc
+
+.param v_store=2.0
+.param vrf_pk={sqrt(8*50*1e-3*10**(-3/10))}
+
+Vrf src_open 0 SIN(0 {vrf_pk} 915e6)
+Rsrc src_open src 50
+XMATCH src RFIN lmatch
+Vref vref_src 0 0.6
+Rref vref_src VREF 10k
+Crail VRAIL 0 300p
+Bload VRAIL 0 I=10u*tanh(v(VRAIL)/0.05)
+Vhold hold 0 {v_store}
+Rhold VSTORE hold 1
+Cstore VSTORE 0 10n
+XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
+
+* At 2.0 V the reset sits on its rising trip point, so the released state is
+* set here rather than left to the operating point. The rail and the LDO get
+* node sets only, because a rail forced by .ic feeds the load from its 300 pF
+* for tens of microseconds.
+.ic v(xcore.xpor.hold)=0
+.nodeset v(VRAIL)=1.2 v(xcore.VRECT)=0 v(xcore.NBIAS)=0.65 v(xcore.PBIAS)=1.2 v(xcore.VCASC)=1.35
++ v(xcore.xldo.gate)=1.47 v(xcore.xldo.fb)=0.6 v(xcore.xldo.tail)=0.42 v(xcore.xldo.mirror)=1.345
++ v(xcore.xldo.drain_ref)=0.63 v(xcore.xldo.drain_fb)=0.63
+
+* The bench averages over whole bursts of the enable from 2.5 to 3.5 us.
+.control
+set num_threads=1
+save v(xcore.VRECT) v(xcore.xosc.en) v(xcore.CLK) v(VRAIL) v(NRST) i(Vhold)
+tran 50p 3.5u 0 50p
+wrdata reference.dat v(xcore.VRECT) v(xcore.xosc.en) v(xcore.CLK) v(VRAIL) v(NRST) i(Vhold)
+echo "reference_done = 1"
+.endc
+.end
