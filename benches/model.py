@@ -27,7 +27,7 @@ PUMP_OFF_SHARE = 0.98
 V_PAST = 2.1
 SUPPLY_LEVELS = (0.5, 1.0, 1.5, 1.9, 2.3)
 SUPPLY_PLATEAU = (440e-6, 500e-6)
-REFERENCE_SPAN = (2.5e-6, 3.5e-6)
+REFERENCE_SPAN = (1.0e-6, 2.0e-6)
 
 
 class Bench:

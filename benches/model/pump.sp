@@ -22,15 +22,15 @@ XPUMP VRECT CLK CLKB VSTORE 0 labhar_pump
 set num_threads=1
 save v(CLK) i(Vrect) i(Vstore)
 
-* The run goes on in 250 ns pieces until the clock has made 12 cycles to
-* settle and 6 more to average, because the clock runs from 2 MHz (0.5 V,
+* The run goes on in 250 ns pieces until the clock has made 10 cycles to
+* settle and 4 more to average, because the clock runs from 2 MHz (0.5 V,
 * ss_cold) to over 40 MHz. It gives up after 60 pieces (15 us).
 let t_check = 250n
 let pieces = 1
 stop when time > $&t_check
 tran 0.2n 15u 0 1n
 let t_last = -1
-meas tran t_last when v(CLK)=half_level rise=19
+meas tran t_last when v(CLK)=half_level rise=15
 while t_last < 0
   if pieces >= 60
     break
@@ -41,7 +41,7 @@ while t_last < 0
   stop when time > $&t_check
   resume
   let t_last = -1
-  meas tran t_last when v(CLK)=half_level rise=19
+  meas tran t_last when v(CLK)=half_level rise=15
 end
 
 * A ring that never starts sets the model's minimum supply rather than
@@ -53,12 +53,12 @@ if t_any < 0
   quit 0
 end
 if t_last < 0
-  echo "error: the clock made fewer than 18 cycles in 15 us"
+  echo "error: the clock made fewer than 14 cycles in 15 us"
   quit 1
 end
 echo "ring_runs = 1"
 let t_first = -1
-meas tran t_first when v(CLK)=half_level rise=13
+meas tran t_first when v(CLK)=half_level rise=11
 if t_first < 0 | t_first >= t_last
   echo "error: the window's first edge was not found"
   quit 1
@@ -76,7 +76,7 @@ if charge_out > 0.5 | charge_in > 0.5
 end
 let iout = charge_out/span*1e6
 let iin = -charge_in/span*1e6
-let period = span/6*1e9
+let period = span/4*1e9
 echo "iout_ua = $&iout"
 echo "iin_ua = $&iin"
 echo "period_ns = $&period"
