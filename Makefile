@@ -48,12 +48,14 @@ model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
 
 # model against the transistors with the storage node held at 1.8 and 2.4 V, typical corner,
-# outside CI; the figures are recorded in doc/model.rst
+# outside CI; the figures are recorded in doc/model.rst. Both levels run at once, so each
+# bench gets half the usual pool.
+MODEL_JOBS ?= 2
 model-levels: build
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --at v_hold=1.8,2.4 --out build/model_levels
+	MODEL_JOBS=$(MODEL_JOBS) $(SIGNOFF) sim $(CONFIG) model --corner tt --at v_hold=1.8,2.4 --out build/model_levels
 
-# charge-up record from 0 V at every corner, traced in each run folder's charge.dat
-# one corner at a time, because each run keeps its own pool of ngspice runs
+# charge-up record from 0 V at every corner, traced in each run folder's charge.dat,
+# one corner at a time because each run keeps its own pool of ngspice runs
 model-charge: build
 	$(SIGNOFF) sim $(CONFIG) model_charge --corner tt,ss_cold,ff_hot --out build/model_charge
 

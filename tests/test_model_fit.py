@@ -377,3 +377,10 @@ def test_ring_stopped_above_a_running_level_fails():
         model_fit.ring_minimum([0.6, 0.8, 0.9], [0.7])
     with pytest.raises(ValueError):
         model_fit.ring_minimum([0.9], [0.5, 0.6, 0.7, 0.8])
+
+
+def test_window_average_of_a_ramp():
+    # a ramp from 0 to 10 over 10 s, averaged from 2.5 to 7.5 s between samples
+    time = np.linspace(0, 10, 5)
+    assert model_fit.window_average(time, time.copy(), 2.5, 7.5) == pytest.approx(5.0)
+    assert model_fit.window_average(time, 10 - time, 0.0, 2.5) == pytest.approx(8.75)

@@ -3,8 +3,11 @@ LABHAR model: enable comparator, VRECT ramped down and up with VSTORE held
 .include $SIGNOFF_NETLIST
 
 .param v_store=2.0
+* the ramp spans the thresholds at any storage level, 0.9 to 0.65 V at 2.0 V
+.param v_high={0.45*v_store}
+.param v_low={0.325*v_store}
 
-Vrect VRECT 0 PWL(0 0.9 0.3u 0.9 3.3u 0.65 3.6u 0.65 6.6u 0.9)
+Vrect VRECT 0 PWL(0 {v_high} 0.3u {v_high} 3.3u {v_low} 3.6u {v_low} 6.6u {v_high})
 Vstore VSTORE 0 {v_store}
 XOSC VRECT VSTORE CLK CLKB 0 labhar_osc
 
