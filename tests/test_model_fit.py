@@ -384,3 +384,32 @@ def test_window_average_of_a_ramp():
     time = np.linspace(0, 10, 5)
     assert model_fit.window_average(time, time.copy(), 2.5, 7.5) == pytest.approx(5.0)
     assert model_fit.window_average(time, 10 - time, 0.0, 2.5) == pytest.approx(8.75)
+
+
+def chain_inputs():
+    volts = np.arange(1.0, 1.1301, 0.001)
+    shunt = 2 + np.maximum(volts - 1.04, 0) / 40 * 1e6
+    supply = {"v_rise": 2.0, "v_fall": 1.7, "rail_v": 1.2, "dropout_v": 0.07, "ldo_iq_ua": 1.1,
+              "side_levels": [1.0, 2.0], "side_ua": [0.5, 1.0]}
+    pump_off = {"iout_ua": -0.9, "iin_ua": 3.0, "divider_us": 0.17}
+    return ([0.6, 0.9], [(3.9 - v) / 40e3 * 1e6 for v in (0.6, 0.9)], volts, shunt, 26.0,
+            grid_points(), [], pump_off, {"v_stop": 0.728, "v_start": 0.772}, 2.0, supply)
+
+
+def test_chain_params_carry_the_divider_and_the_stopped_pump():
+    params = model_fit.chain_params(*chain_inputs())
+    assert params.scalars["DIVIDER_G_US"] == pytest.approx(0.17)
+    assert params.scalars["PUMP_OFF_G_US"] == pytest.approx(0.45)
+    assert params.scalars["RING_STOP_RATIO"] == pytest.approx(0.364)
+    assert params.scalars["RING_MIN_V"] == pytest.approx(0.5)
+    assert params.tables["pump_iout_ua"][:3] == pytest.approx([150, 75, 10])
+
+
+def test_chain_params_without_a_divider_draw_fails():
+    inputs = list(chain_inputs())
+    inputs[7] = {"iout_ua": -0.9, "iin_ua": 3.0, "divider_us": 0.0}
+    with pytest.raises(ValueError):
+        model_fit.chain_params(*inputs)
+    inputs[7] = {"iout_ua": 0.5, "iin_ua": 3.0, "divider_us": 0.17}
+    with pytest.raises(ValueError):
+        model_fit.chain_params(*inputs)
