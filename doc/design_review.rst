@@ -23,8 +23,8 @@ schematic runs named in the README's results table.
      - The pump NMOS sit in isolated p-wells (the kit's isolbox) with body
        tied to source. Each deep n-well is tied to its own p-well, so the
        well junction never forward-biases at first power-up.
-     - pump bench, project row pump_iout (13.5 uA into 1.8 V at each
-       corner's vrect); harvest at every corner
+     - pump_load bench, project row pump_iout (13.5 uA into 1.8 V on the
+       real front end); harvest at every corner
    * - R2
      - One limiter stack cannot clamp at 1.1 V at ss_cold and still feed the
        pump at ff_hot.
@@ -71,7 +71,8 @@ schematic runs named in the README's results table.
        charging current makes the model row meaningless.
      - serious
      - The pump is sized for 8 pF flying capacitors at the ss_cold clock.
-     - pump bench (iout_ua, iout2_ua), harvest at every corner
+     - pump_load bench (iout_ua into 1.8 V on the real front end), harvest
+       at every corner
    * - R8
      - The simulation time of the whole-core runs does not fit CI.
      - serious
@@ -90,8 +91,8 @@ schematic runs named in the README's results table.
      - serious
      - The enable comparator is supplied and biased from VRECT alone, and at
        VSTORE = 0 V its output follows VRECT, so the ring runs.
-     - charge bench, project rows charge_from_zero (past 2.08 V) and
-       charge_release, at every corner
+     - osc bench (the whole core from 0 V on the real front end), project
+       rows charge_from_zero and charge_reset_hold at every corner
    * - S2
      - Two limiter devices spread by about 0.30 V between ss_cold and ff_hot,
        and a fallback that compares VRECT/2 with VREF clamps only at 1.2 V.
@@ -142,8 +143,8 @@ figures are in the README's results table, from the run named there.
        rectifier alone with VRECT held by a source. pump_iout is described as
        the pump at a stiff supply. One start from 0 V with the real front end
        on 100 pF is recorded.
-     - charge bench (charge_from_zero, charge_release); the recorded run in
-       Harvest at the reset threshold, Start from 0 V
+     - superseded by R18: the charge bench and its Thevenin source are gone,
+       and the first power-up runs on the real front end in the osc bench
    * - R12
      - A storage ramp as fast as the pump can charge 10 nF drove the rail to
        1.78 V at ss, -20 C and 3.3 V storage, above the thin-oxide core's
@@ -178,3 +179,70 @@ figures are in the README's results table, from the run named there.
        the top plate on the diode node.
      - DRC and LVS of the drawn rectifier (``signoff run
        signoff/labhar_rect.toml``); loop bench for the split Miller capacitor
+
+Review of the second landing
+----------------------------
+
+The second landing (rectifier drawn and extracted in every bench, the model,
+the trim register and the datasheet) was reviewed by reading the netlists,
+benches and model, and by runs of extra decks at the three corners. The rows
+below are the ones answered here. The figures are in the README's results
+table, from the run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - The model's pump was a straight line through two storage points at
+       each VRECT level, used past the pump's ceiling. At ff_hot VRECT sits
+       near 0.74 V and the 0.7 V level was extrapolated to 2.0 V, so the
+       model gave 41% more net charging current than the transistors.
+     - serious
+     - The pump is characterised at five VRECT levels and six storage
+       points each, up to 2.8 VRECT, with the ring held running, and the
+       model interpolates in both (Chain model, Equations). The enable
+       divider's own draw is a separate figure. A burst characterisation
+       was not needed, because every corner then met 20%.
+     - model bench, row model_agree at every corner; ``make model-levels``
+       at 1.8 and 2.4 V (tt); attempt 4 in Model agreement at ff_hot
+   * - R17
+     - The store bench and the model's transistor reference averaged from
+       the first to the last clock edge in a window, which gains or loses up
+       to two clock cycles of ring-on time where the ring runs in bursts.
+     - serious
+     - Both average from one rising edge of the enable to a later one, or
+       over the whole window where the enable never falls, and print the
+       bursts and the ring's duty. The store bench also starts from a settled
+       rail and voids a run whose rail is more than 1% from 1.2 V (failure
+       note Store testbench at ss_cold with the rail out of regulation).
+     - store bench (store_past_reset) and model bench (model_agree) at
+       every corner
+   * - R18
+     - The osc, pump and charge benches fed the ring and pump from a stiff
+       source, so pump_iout read 146 uA at tt and the charge rows could not
+       fail for lack of rectified power.
+     - serious
+     - osc runs the whole core from 0 V on the RF source, the L-match and
+       the extracted rectifier, and judges osc_startup there. pump_load
+       takes pump_iout into 1.8 V on the same front end. charge_from_zero
+       (node above VRECT at the end) and charge_reset_hold (NRST held low)
+       replace the charge bench's rows, and the model carries the 10 nF
+       charge-up (model_release).
+     - osc and pump_load benches at every corner (Front end testbenches)
+   * - R19
+     - The whole CI took 59 minutes and 327 CPU-minutes on 8 cores, past
+       the 120-minute cut-off on a machine with 2 cores.
+     - serious
+     - Each bench's time was measured, a looser reltol kept only where a
+       comparison at the three corners left the figures unmoved (rect,
+       frontend, idle), settling shortened where the waveform showed it
+       settled (store, model reference), the model's block runs run side
+       by side, the pump bench split so that the clamp-level run no longer
+       repeats the RF run, and both configurations run side by side.
+     - the CI run's wall and CPU time in the README

@@ -30,5 +30,5 @@ The charge testbench is gone. The osc testbench now runs the whole core from
 the first power-up is judged there by charge_from_zero (storage node above
 VRECT at the end of the run) and charge_reset_hold (NRST held low). The
 10 nF charge-up to the release stays with the model's row model_release. The
-pump testbench takes pump_iout from the same front end with VSTORE held at
-1.8 V. The figures are in Front end testbenches.
+pump_load testbench takes pump_iout from the same front end with VSTORE held
+at 1.8 V. The figures are in Front end testbenches.
