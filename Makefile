@@ -7,7 +7,7 @@ LMATCH_LOAD_UA := 90
 RECT_CONFIG := signoff/labhar_rect.toml
 CROSSINGS := crossings/labhar_crossings.toml
 CROSSING_CORNERS := ss_cold_lowres,ff_hot_highres,ff_hot_lowstore,ss_cold_fullstore
-CROSSING_BENCHES := frontend osc pump startup loop droop por
+CROSSING_BENCHES := frontend osc pump pump_load startup loop droop por
 
 .PHONY: all build gmid layout layout-png chain lmatch rect-thevenin limiter model model-charge model-levels crossings test pytest signoff datasheet characteristics clean
 

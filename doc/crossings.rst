@@ -57,6 +57,13 @@ reset_fall (por v_fall)                1.62-1.78 1.691 V         1.688 V        
 reset_hold (por nrst_early_v)          <= 0.3 V  0.3 mV          0.2 mV          0.1 mV           0.3 mV
 =====================================  ========  ==============  ==============  ===============  =================
 
+The osc and pump_iout rows above come from the earlier osc and pump
+testbenches, which fed the ring and pump from vrect through 100 ohm. Both
+testbenches now run on the real front end (Front end testbenches), and the
+crossings have not been run again with them. ``make crossings`` now runs the
+osc testbench (the whole core from 0 V), the pump testbench (open output only)
+and pump_load (pump_iout).
+
 Every block works at every crossing and every row is met. The pump's worst
 current is at ss_cold_fullstore (20.5 uA, against 20.5 uA at ss_cold), where
 the slow ring runs at 10 MHz. The rail's start-up peak is highest there too,

@@ -77,9 +77,14 @@ Crossings.
 Operation
 ---------
 
-When the field arrives, VRECT rises to the limiter's clamp and the ring
-starts. In the frontend testbench at ss_cold the limiter takes over near
-1.4 us. The pump then charges the storage node from 0 V.
+When the field arrives, VRECT rises and the ring starts, and the pump
+charges the storage node from 0 V. In the osc testbench, which starts the
+whole core from 0 V on the real front end, VRECT passes 0.5 V 0.10 to 0.14 us
+after the RF arrives and the ring runs without a stop from then on, while the
+pump holds VRECT between about 0.5 and 0.75 V (schematic with the extracted
+rectifier, Front end testbenches). Without load VRECT rises to the limiter's
+clamp, where the limiter takes over near 1.4 us at ss_cold in the frontend
+testbench.
 Under load the pump holds VRECT near a third of VSTORE plus its own drop,
 well below the clamp, and the limiter then carries no current. The chain
 testbench at tt, with the storage node at 1.8 V, holds VRECT at 0.70 V
@@ -135,7 +140,10 @@ which names its runs in each title. All are at the typical corner.
    store testbench at tt). From 2.6 V up the testbench voids its run,
    because the rail is still settling from its operating point after
    2.5 us. Above about 2.84 V the enable comparator stops the ring for
-   good, so the chain charges the node no further.
+   good, so the chain charges the node no further. The sweep was drawn with
+   the store testbench as it was before its whole-burst window and settled
+   start. At 2.1 V and tt the two give 9.349 and 9.346 uA, and the other
+   points were not run again.
 
 .. figure:: img/droop.png
 
@@ -227,7 +235,7 @@ described in Trim register.
 Start-up sequence
 ~~~~~~~~~~~~~~~~~
 
-#. The field arrives. VRECT reaches the clamp and the ring starts.
+#. The field arrives. VRECT rises and the ring starts within about 0.15 us.
 #. The pump charges the storage node. The MCU is held in reset and should
    draw no more than its reset current.
 #. The rail rises with the storage node and regulates once the storage node

@@ -245,4 +245,6 @@ table, from the run named there.
        settled (store, model reference), the model's block runs run side
        by side, the pump bench split so that the clamp-level run no longer
        repeats the RF run, and both configurations run side by side.
-     - the CI run's wall and CPU time in the README
+     - the CI run's wall and CPU time in the README (Simulation time):
+       46.5 minutes and 319.5 CPU-minutes on a clean clone of revision
+       3831855, so the aim is not met yet

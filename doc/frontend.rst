@@ -4,7 +4,7 @@ Front end testbenches
 Loaded by the pump, the rectifier never reaches its clamp. At -3 dBm it is
 close to a current source of 80 to 115 uA, and the ring and pump pull VRECT
 down to between 0.5 and 0.8 V, depending on the corner and on VSTORE. The osc
-and pump testbenches therefore feed the ring and pump from the RF source
+and pump_load testbenches therefore feed the ring and pump from the RF source
 (50 ohm, -3 dBm at 915 MHz, open-circuit peak sqrt(8 R P)), the L-match in
 ``benches/lmatch.inc`` and labhar_rect, for which signoff puts in the
 extracted netlist. Every figure below comes from the schematics of the other
@@ -66,27 +66,27 @@ Harvest at the reset threshold (Start from 0 V). The rectifier's Thevenin fit
 (``make rect-thevenin``) is no longer included by any testbench. It stays
 for quick scratch runs such as the one in that record.
 
-Pump output (pump)
-------------------
+Pump output (pump_load and pump)
+--------------------------------
 
-The pump testbench runs two copies of the ring and pump in one deck, one
-after the other, so that the two rings do not share one time grid.
-
-The front-end copy is the rectifier, the ring and the pump into VSTORE held
-at 1.8 V by a source. The RF is on from t = 0 and the run lasts 1.8 us at
-50 ps steps. After 1 us the testbench finds the rising edges of the enable
+The pump_load testbench is the rectifier, the ring and the pump into VSTORE
+held at 1.8 V by a source. The RF is on from t = 0 and the run lasts 1.8 us
+at 50 ps steps. After 1 us the testbench finds the rising edges of the enable
 (``v(xosc.en)``, at half of VRECT). Where the ring runs in bursts, it averages
 the source's current from the first rising edge to the last, which is a whole
 number of burst periods. Where the enable never falls, it averages over whole
 clock cycles from the first rising clock edge after 1 us to the last. It
 prints the output current (``iout_ua``), the number of burst periods
 (``bursts``, 0 for a ring that never stops), the ring's duty and VRECT over
-the same window. The testbench writes ``pump.dat`` into its run folder.
+the same window, and writes ``pump_load.dat`` into its run folder.
 
-The open copy is the ring and pump fed from the corner's vrect through 100
-ohm, the limiter's clamped output resistance, onto 0.5 pF. It runs first,
-with the RF off, for 2.6 us and gives ``vstore_max_v`` for the specification's
-storage_max, which sets vrect to 1.1 V.
+The pump testbench keeps the open output for the specification's
+storage_max: the ring and pump fed from vrect (1.1 V for that row) through
+100 ohm, the limiter's clamped output resistance, onto 0.5 pF, for 2.6 us.
+The two were first one deck that ran them one after the other. Because
+storage_max sets vrect to 1.1 V and pump_iout does not, signoff ran that deck
+twice a corner and the costly RF part both times, so they are now two
+testbenches. The open output takes about 7 s of CPU a corner.
 
 ================  ==============================  ========  ========  ========
 Figure            Row (limit)                     tt        ss_cold   ff_hot
@@ -100,24 +100,25 @@ vstore_max_v      storage_max at vrect 1.1 V      3.270 V   3.289 V   3.237 V
                   (at most 3.3 V)
 ================  ==============================  ========  ========  ========
 
-The run is ``signoff sim signoff/labhar.toml pump --corner tt,ss_cold,ff_hot
--j 3 --out build/sim/pump_final`` (schematic with the extracted rectifier).
-storage_max sets vrect to 1.1 V, so signoff runs the testbench twice a
-corner, once at the corner's own vrect and once at 1.1 V. The front-end copy
-does not see vrect, and both runs gave the same front-end figures. At the
-corner's own vrect the open output peaked at 2.981 V at tt (1.0 V) and
-2.397 V at ss_cold (0.8 V).
+The figures come from the combined deck (``signoff sim signoff/labhar.toml
+pump --corner tt,ss_cold,ff_hot -j 3 --out build/sim/pump_final``, schematic
+with the extracted rectifier). After the split, ``signoff sim
+signoff/labhar.toml pump_load --corner tt --out build/pump_load_tt`` gave
+21.637 uA at tt and ``signoff sim signoff/labhar.toml pump --corner
+tt,ss_cold,ff_hot --at vrect=1.1 -j 3 --out build/pump_open`` gave 3.2697,
+3.2888 and 3.2375 V, the figures above. The README gives both testbenches
+at every corner from the whole CI run.
 
 At tt and ss_cold the ring runs without a stop from about 0.5 us on, with
 VRECT at 0.70 and 0.78 V, which is where the chain testbench finds it too.
 At ff_hot the ring runs in bursts with a period of 0.17 us, on for 0.11 us
-of each, and VRECT swings between 0.62 and 0.79 V. Averaged over 0.3 us the
+of each, and VRECT swings between 0.62 and 0.79 V. Averaged over 0.1 us the
 output at tt is steady from 0.6 us on, but at ss_cold it still rises from
-15.7 to 19.3 uA between 0.6 and 1.2 us while the flying capacitors settle,
+16.6 to 19.6 uA between 0.7 and 1.1 us while the flying capacitors settle,
 which is why the window starts at 1 us. The old testbench's stiff supply
-gave 146 uA at tt and 20.5 uA at ss_cold (LABHAR, Results). The figure now
-follows what the rectifier gives, and the margin on 13.5 uA is 45% at
-ss_cold, the worst corner.
+gave 146 uA at tt and 20.5 uA at ss_cold. The figure now follows what the
+rectifier gives, and the margin on 13.5 uA is 45% at ss_cold, the worst
+corner.
 
 Run time
 --------
@@ -152,9 +153,6 @@ ss_cold), after its front-end run had printed that figure. The front-end runs
 took 3.0 to 3.4 minutes of CPU at 1e-3 and 5.2 to 6.3 minutes at 1e-4.
 
 The CPU times are from one thread each, with three runs sharing the machine
-with other work. At 1e-4 the osc testbench takes 8.8 to 9.8 minutes a corner,
-against the 6 minutes aimed at, and it sets ``minutes = 20``. A pump run takes 5.5 to 7.0 minutes of CPU
-(5.9, 5.5 and 6.3 minutes at the corners' own vrect and 6.6, 6.2 and
-7.0 minutes at 1.1 V, tt, ss_cold and ff_hot), against the 5 minutes aimed
-at, and signoff makes two runs a corner. The pump testbench sets
-``minutes = 15``.
+with other work. At 1e-4 the osc testbench takes 8.8 to 9.8 minutes a corner
+and the combined pump deck took 5.5 to 7.0 minutes a run, two runs a corner.
+The README's table gives each testbench's time in the whole CI run.

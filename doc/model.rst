@@ -214,7 +214,9 @@ The model's currents are from the model, the transistors' from the schematic
 blocks with the extracted rectifier, each corner from ``MODEL_JOBS=3 signoff
 sim signoff/labhar.toml model --corner CORNER --out build/sim/fm_CORNER``.
 In every reference run NRST sat at 1.1994 to 1.1995 V and the rail at 1.1998
-to 1.1999 V. The limit is the specification's 20%.
+to 1.1999 V. The limit is the specification's 20%. The whole CI run on a
+clean clone of revision 3831855 gave the same errors (13.633%, 0.905% and
+1.129%) and release times (970.95, 1122.76 and 943.20 us).
 
 At ff_hot the ring runs in bursts of three clock cycles of 24 ns, every
 127 ns, with VRECT swinging from 0.68 to 0.86 V. The model switches its ring
@@ -330,7 +332,7 @@ block characterisation and the model, from an empty storage node and RF at
 -3 dBm from t = 0. The storage node is 10 nF. Until NRST rises the MCU is
 held in reset and draws 2 uA from the rail, and after that its full 10 uA.
 The 2 uA stands for the MCU's leakage with its clocks stopped, the same
-figure that the transistor charge testbench uses. The reset must release, and
+figure that the osc testbench uses for the first power-up. The reset must release, and
 the node must then pass 2.1 V (the store row's level) with the MCU running
 before the reset asserts again. A release that falls back cycles the reset,
 and the model looks for a lasting one until its 10 ms limit. A run that ends

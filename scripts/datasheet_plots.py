@@ -181,7 +181,9 @@ def charge(config):
     out = RUNS / "model_charge"
     simulate("model_charge", out)
     folder = run_folder(out, "model_charge")
-    plot_charge(*read_charge(folder / "charge.dat"), folder)
+    # The trace is sampled every 5 us, so the release time is the bench's own figure.
+    *trace, _ = read_charge(folder / "charge.dat")
+    plot_charge(*trace, printed(folder / "command.log", "t_release_us"), folder)
 
 
 # net charging current against the storage voltage

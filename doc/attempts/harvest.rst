@@ -140,12 +140,12 @@ ss_cold, with the storage node passing 2.08 V and a rail peak of 1.261 and
 1.267 V (``signoff sim signoff/labhar.toml charge --corner tt,ss_cold``,
 extracted rectifier as its Thevenin equivalent, other blocks schematic).
 
-``benches/charge_rf.sp`` starts the real front end from 0 V on a 100 pF
-storage node at tt (RF source, L-match, extracted rectifier, osc, pump, bias,
-LDO and reset comparator, 12 us). It is not a signoff testbench and carries
-its own models. It is run from ``build/`` with PDK_ROOT set and the kit's
+A deck ``benches/charge_rf.sp``, since removed, started the real front end
+from 0 V on a 100 pF storage node at tt (RF source, L-match, extracted
+rectifier, osc, pump, bias, LDO and reset comparator, 12 us). It was not a signoff testbench and carried
+its own models, and it ran from ``build/`` with PDK_ROOT set and the kit's
 ``.spiceinit`` copied there, as ``ngspice -b ../benches/charge_rf.sp``, after
-``signoff extract signoff/labhar_rect.toml labhar_rect``. Its run on this
+``signoff extract signoff/labhar_rect.toml labhar_rect``. Its run on that
 revision took 40 minutes of CPU on one thread and gave:
 
 =======  =======  =======  =======
@@ -162,7 +162,9 @@ shows the storage node rising without a stall from 0 V, the ring running
 from the first microsecond with VRECT between 0.58 and 0.65 V, and NRST held
 low throughout. Over the last 3 us the node still rises by 43 mV/us, about
 4.3 uA into 100 pF besides the bias, the LDO and the 2 uA reset load. The run
-stops well short of release, which the charge testbench and the model cover.
+stops well short of release, which the model covers. The osc testbench now
+makes a shorter start of the same kind at every corner on a 20 pF node, and
+the deck was removed (Front end testbenches).
 
 Figures of the other testbenches
 --------------------------------

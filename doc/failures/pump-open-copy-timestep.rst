@@ -13,7 +13,7 @@ where it shared its time grid with two other copies.
 
 Run alone with the same deck, the open copy completed with step limits of
 2 ns, 0.5 ns and 0.25 ns and gave 3.2887 V each time, so the stop is a
-matter of the time grid and not of the circuit. The testbench now
-limits the step to 0.5 ns in the open-output run, and both of its runs check
-that they reached their stop time, so that an aborted run cannot pass on a
-measure over a shortened waveform.
+matter of the time grid and not of the circuit. The pump testbench now
+limits the step to 0.5 ns, and it and pump_load check that their run reached
+its stop time, so that an aborted run cannot pass on a measure over a
+shortened waveform.

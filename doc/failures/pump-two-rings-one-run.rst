@@ -14,5 +14,10 @@ The testbench now simulates the copies one after the other in the same deck.
 The open copy runs first with the RF source off, at 0.5 ns steps (Open pump
 copy stops on its isolation diode at ss_cold). Then its supply is set to 0 V
 with ``alter``, the RF source is switched on and the front end runs for
-1.8 us. The second run checks that the open copy stayed unpowered. A run now
-takes 5.5 to 7.0 minutes of CPU (Front end testbenches).
+1.8 us. The second run checks that the open copy stayed unpowered. A run
+took 5.5 to 7.0 minutes of CPU (Front end testbenches).
+
+Because storage_max runs at vrect 1.1 V and pump_iout at the corner's own
+vrect, signoff ran that deck twice a corner, RF part and all. The two copies
+are now two testbenches: pump holds the open output alone (about 7 s of CPU
+a corner) and pump_load the front end into 1.8 V.

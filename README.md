@@ -29,111 +29,178 @@ Every analog block is one hand-written SPICE subcircuit in `ip/`, and
 that holds it simulates its extracted netlist. The other blocks are
 schematics. The benches in `benches/` are plain ngspice decks, except the
 command benches: trim runs the Python trim routine in `labhar/trim.py`
-between two simulations, model and model_charge fit and run the real-number
-model in `model/` ([Chain model](doc/model.rst)), and logic and flow take the
+between two simulations, model and model_charge fit the real-number model
+in `model/` to the plain block decks in `benches/model/` and run it
+([Chain model](doc/model.rst)), and logic and flow take the
 trim register in `rtl/` through Icarus and the kit's OpenROAD flow
 ([Trim register](doc/trim.rst)).
 
 ## Results
 
 The figures below come from the whole `.ci/run` on a clean clone of revision
-38a272a (8 cores, `signoff run` on both configurations). The datasheet's
+3831855 (8 cores, empty HOME, `signoff run` on both configurations), which
+ended SIGNOFF PASS on both. The datasheet's
 [characteristics table](doc/datasheet.rst) gives every row at every corner
 from the same run. The worst corner is given, with the typical figure beside
 it, and mismatch rows ran 30 fixed-seed samples at tt. Source names what was
 simulated: "extracted" is the drawn rectifier alone, "sch + rect" the other
 blocks' schematics with the rectifier's extracted netlist, "sch" schematics
-only, "sch + fit" schematics fed from a Thevenin fit of the extracted
-rectifier, "model" the real-number model, and "logic" the trim register's RTL,
-routed netlist and flow.
+only, "model" the real-number model with its parameters from block runs of
+sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| rect_clamp (rectifier alone) | at most 1.1 V | 1.055 V | 1.060 V (ss_cold) | extracted |
+| rect_clamp (rectifier alone) | at most 1.1 V | 1.054 V | 1.060 V (ss_cold) | extracted |
 | harvest_typ, harvest (storage rise, last 2 us) | at least 0 mV | 1.87 mV | 1.61 mV (ss_cold) | sch + rect |
 | rail_typ, rail_hold (rail error) | at most 3 % | 0.17 % | 0.17 % (tt) | sch + rect |
 | ripple | at most 15 mV | 1.45 mV | 1.45 mV (tt) | sch + rect |
 | rail_trim | at most 3 % | 0.017 % | 0.023 % (ss_cold) | sch |
 | rail_trim_mc | at most 3 % | | 0.28 % (tt, 30 samples) | sch |
 | droop | at most 150 mV | 67.1 mV | 67.1 mV (tt) | sch |
-| pm_light | at least 45 deg | 66.5 deg | 54.7 deg (ff_hot) | sch |
-| pm_heavy | at least 45 deg | 86.1 deg | 82.3 deg (ff_hot) | sch |
+| pm_light | at least 45 deg | 66.4 deg | 54.7 deg (ff_hot) | sch |
+| pm_heavy | at least 45 deg | 86.0 deg | 82.3 deg (ff_hot) | sch |
 | reset_rise | 1.92 to 2.08 V | 2.011 V | 2.019 V (ss_cold) | sch |
 | reset_fall | 1.62 to 1.78 V | 1.689 V | 1.685 V (ss_cold) | sch |
 | reset_rise_mc | 1.92 to 2.08 V | | 1.975 to 2.022 V (tt) | sch |
 | reset_fall_mc | 1.62 to 1.78 V | | 1.659 to 1.700 V (tt) | sch |
 | reset_hold | at most 0.3 V | 0.26 mV | 0.34 mV (ss_cold) | sch |
-| idle_power | at most 20 uW | 7.55 uW | tt only | sch + rect |
+| idle_power | at most 20 uW | 7.53 uW | tt only | sch + rect |
 | clamp | at most 1.1 V | 1.054 V | 1.060 V (ss_cold) | sch + rect |
-| diode_stress | at most 1.32 V | 0.876 V | 0.959 V (ss_cold) | sch + rect |
+| diode_stress | at most 1.32 V | 0.875 V | 0.959 V (ss_cold) | sch + rect |
 | storage_max (vrect 1.1 V) | at most 3.3 V | 3.270 V | 3.289 V (ss_cold) | sch |
 | ldo_startup | at most 3 % | 0.017 % | 0.019 % (ss_cold) | sch |
-| osc_startup | at least 5 cycles | 53 | 20 (ss_cold) | sch |
-| model_agree | at most 20 % | 11.3 % | 40.8 % (ff_hot), pending | model against sch + rect |
+| osc_startup (real front end, from 0 V) | at least 5 cycles | 29 | 16 (ss_cold) | sch + rect |
+| model_agree | at most 20 % | 13.6 % | 13.6 % (tt); 0.9 % ss_cold, 1.1 % ff_hot | model against sch + rect |
 | logic_bench (failures) | 0 | 0 | no corners | logic |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.461, 0.193 ns | no corners | logic |
 | flow_violations | 0 | 0 | no corners | logic |
 | regulate_m6dbm (stretch) | at most 3 % | 0.09 % | 0.15 % (ss_cold) | sch + rect |
 | regulate_m6dbm_storage (stretch) | at least 0 mV | -0.69 mV | -1.20 mV (ss_cold), missed | sch + rect |
-| pump_iout (project) | at least 13.5 uA | 146 uA | 20.5 uA (ss_cold) | sch |
-| charge_from_zero (project) | at least 2.08 V | 2.100 V | 2.100 V | sch + fit |
-| charge_release (project, 470 pF) | at most 100 us | 63.8 us | 75.2 us (ss_cold) | sch + fit |
+| store_past_reset (project, 2.1 V) | at least 5 uA | 9.35 uA | 6.83 uA (ff_hot) | sch + rect |
+| pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.5 uA (ss_cold) | sch + rect |
+| model_release (project, 10 nF) | at most 4160 us | 971 us | 1123 us (ss_cold) | model |
+| charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.159 V | 0.142 V (ss_cold) | sch + rect |
+| charge_reset_hold (project) | at most 0.3 V | 0.42 mV | 0.49 mV (ss_cold) | sch + rect |
 | startup_rail_peak (project) | at most 1.32 V | 1.281 V | 1.281 V (tt) | sch |
 | startup_rail_peak_cold_full (project) | at most 1.32 V | | 1.302 V (ss_cold, 3.3 V) | sch |
 | reset_rise_late_vref (project) | 1.92 to 2.08 V | 2.011 V | 2.004 to 2.020 V | sch |
 | reset_hold_late_vref (project) | at most 0.3 V | 0.25 mV | 0.35 mV | sch |
 | ota_pair_vds (project) | at least 0.1 V | 0.216 V | 0.136 V (ss_cold) | sch |
-| store_past_reset (project, 2.1 V) | at least 5 uA | 9.35 uA | 6.94 uA (ff_hot) | sch + rect |
 | release_dip (project) | at most 150 mV | 115.3 mV | 115.3 mV (tt) | sch |
-| model_release (project, 10 nF) | at most 4160 us | 979 us | 1134 us (ss_cold) | model |
 | trim_lvs (project) | 0 errors | 0 | no corners | logic |
 
-The planted faults ran in the same CI run. The rectifier's merged diode wells
-were caught by LVS, the Miller capacitor sized at the typical corner by
-pm_light and the trim register's reset value of 0000 by logic_bench. The
-pump's flying capacitors sized at the typical clock were found by the model
-bench but gave no figure, so that check failed and the run ended SIGNOFF
-FAIL (failure note Model fault gave no figure). The model bench was then
-mended, and on a copy with that fault `signoff sim` gave model_release
-10000 us at ss_cold, a miss. A whole CI run of the mended revision was not
-made here.
+The planted faults ran in the same CI run, and each was caught. The
+rectifier's merged diode wells were caught by LVS, the Miller capacitor
+sized at the typical corner by pm_light, the pump's flying capacitors sized
+at the typical clock by model_release, and the trim register's reset value
+of 0000 by logic_bench.
 
 Some of these figures need a reading beside them.
-- model_agree is the one open row. At ff_hot the transistors run the ring in
-  bursts of three clock cycles, and the model's table of steady pump runs
-  gives about 17% more output than the pump makes in bursts. The three
-  recorded attempts are in [Chain model](doc/model.rst) and its attempt
-  record.
+- The model's pump is now a table over VRECT and VSTORE, and model_agree is
+  met at every corner ([Chain model](doc/model.rst), attempt 4 of its
+  record). `make model-levels` recorded 2.6% at 1.8 V and 5.9% at 2.4 V at
+  tt.
+- The store bench and the model's transistor reference average over whole
+  burst periods of the ring's enable and print the bursts and the duty. At
+  ss_cold the store bench used to land with the rail at 1.073 V and still
+  gave a figure. It now starts from a 500 us transient operating point with
+  the rail regulated and voids a run whose rail is over 1% from 1.2 V
+  (failure note Store testbench at ss_cold with the rail out of regulation).
+- The osc, pump_load and first power-up runs are on the real front end (RF
+  source, L-match and extracted rectifier) ([Front end testbenches](doc/frontend.rst)).
+  charge_from_zero and charge_reset_hold replace the charge bench's rows
+  charge_from_zero (node past 2.08 V) and charge_release (release within
+  100 us on 470 pF), which ran from a Thevenin source. The 10 nF charge-up to
+  the release is the model's row model_release.
 - The harvest margin is thin. In the chain the pump pulls VRECT well below the
-  clamp, and the storage node gains 7 to 9 uA net at 2.1 V under the MCU's
+  clamp, and the storage node gains 6.8 to 9.3 uA net at 2.1 V under the MCU's
   10 uA ([Harvest at the reset threshold](doc/attempts/harvest.rst)).
 - The stretch rows hold the rail at -6 dBm over the 4 us run, but the storage
   node falls there by 0.7 to 1.2 mV, so the rail would not hold for long.
   Stretch rows gate nothing.
-- The charge bench feeds the pump from the extracted rectifier's Thevenin
-  fit (`make rect-thevenin`) on a 470 pF node. One start from 0 V with the
-  real front end on 100 pF is recorded beside it, and the model records the
-  charge-up of the 10 nF node.
-- signoff notes that the loop, por, frontend, startup, charge and store
-  benches reached an operating point only through ngspice's transient
-  fallback. Each of them checks that it landed on the state it expects and
-  voids its run otherwise.
-- The chain bench took 818 s of CPU at tt on one thread with the extracted
-  rectifier (`signoff sim signoff/labhar.toml chain --corner tt`, 13 min 38 s
-  of wall time while other runs shared the machine), against the 15 minutes
-  estimated in the plan. It sets `minutes = 30`.
+- signoff notes that the loop, por, frontend, startup, store, osc and
+  pump_load benches reached an operating point only through ngspice's
+  transient operating point. Each of them checks that it landed on the state
+  it expects and voids its run otherwise.
 
-`.ci/run` on the clean clone of revision 38a272a, with an empty HOME, took
-about 4090 s (68 minutes) of wall time on 8 cores, counted from its log's
-first and last writes, because the script stops at the failing target before
-it prints its own figure. The datasheet's store sweep, two ngspice runs at
-a time, shared the machine for its first 50 minutes. Its signoff run took 218 s for the
-rectifier's configuration and 3196 s for the specification rows of the
-chain's, then 663 s for the chain's faults.
+## Simulation time
 
-The open items are in `signoff/pending`, which CI prints before the run.
-The block notes are [Rectifier layout](doc/layout.rst),
-[Crossings](doc/crossings.rst), [Chain model](doc/model.rst),
+`.ci/run` on the clean clone of revision 3831855, with an empty HOME and
+CI=true, took 2788 s (46.5 minutes) of wall time on 8 cores, and
+`time bash .ci/run` gave 319.5 minutes of user CPU time. This misses the aim
+of 30 minutes and 180 CPU-minutes. On a machine with 2 cores the same work
+would take about two hours, close to CI's cut-off of 120 minutes.
+
+CPU time of each run in that CI run, in seconds, sampled every 5 s from the
+ngspice and Icarus processes of each run folder (runs under 5 s are given by
+their wall time). Eight runs and the model bench's block runs shared the 8
+cores, and the same runs take 20 to 40% less CPU time on a lightly loaded
+machine (for example store at 500 to 605 s in `build/store5`).
+
+| Bench | tt | ss_cold | ff_hot | Note |
+|---|---|---|---|---|
+| chain_m6 | 1211 | 1151 | 1108 | 4 us of the whole core, reltol 1e-4 |
+| chain | 1049 | 966 | 1074 | 4 us of the whole core, reltol 1e-4 |
+| store | 774 | 782 | 886 | 2.5 us of the whole core, reltol 1e-4 |
+| model | 690 | 711 | 927 | block runs side by side, then 2 us of the whole core |
+| osc | 549 | 559 | 652 | 2.25 us of the whole core from 0 V |
+| pump_load | 363 | 299 | 372 | 1.8 us of rectifier, ring and pump |
+| model_charge | 285 | 318 | 273 | block runs side by side and the model |
+| frontend | 190 | 187 | 184 | reltol 1e-3 |
+| rect (labhar_rect) | 140 | 146 | 145 | reltol 1e-3 |
+| idle | 234 | | | tt only, reltol 1e-3 |
+| flow, logic | 161, 58 | | | no corners |
+| por, trim | 6, 7 | 7, 8 | 6, 1 | and 30 mismatch samples each at tt, 197 s and 158 s in all |
+| pump, por_vref, loop, startup, droop | under 35 | | | |
+| faults | | | | model_charge at three corners (about 730 s), loop and logic |
+
+The whole run is 319.5 CPU-minutes against 327 on the second landing,
+although the osc and pump_load benches now simulate the real front end
+(about 45 CPU-minutes together). The changes below were each compared before
+and after on the same bench at the three corners.
+
+| Change | Figures before, after (tt / ss_cold / ff_hot) | CPU a run, before and after |
+|---|---|---|
+| rect at reltol 1e-3 | rect_clamp 1.05455 / 1.06003 / 1.04744 V, 1.0545 / 1.0600 / 1.0474 V; vdiode_max 0.8400 / 0.9072 / 0.7635 V, 0.8402 / 0.9075 / 0.7633 V | 231 s, 125 s (tt) |
+| frontend at reltol 1e-3 | clamp 1.05427 / 1.05988 / 1.04674 V, 1.05421 / 1.05982 / 1.04667 V; diode_stress 0.8760 / 0.9590 / 0.7704 V, 0.8753 / 0.9587 / 0.7699 V | 358 to 392 s, 169 to 180 s |
+| idle at reltol 1e-3 | p_uw 7.554, 7.535 uW (tt) | 617 s, 195 s |
+| store: whole-burst window | i_store 9.349 / 7.527 / 6.938 uA, 9.348 / 7.464 / 6.832 uA (3.5 us runs) | unchanged |
+| store: 1.5 us settle from a settled rail, 2.5 us run | i_store 9.348 / 7.464 / 6.832 uA, 9.346 / 7.399 / 6.827 uA (ss_cold now with the rail at 1.1998 V instead of 1.073 V) | 863 to 967 s, 500 to 605 s |
+| model reference 2 us instead of 3.5 us, whole-burst window | 8.9318 / 7.6753 / 8.0596 uA, 8.9327 / 7.7430 / 8.0576 uA | see Chain model |
+| pump split into pump (open output) and pump_load | vstore_max 3.2697 / 3.2888 / 3.2375 V and iout 21.64 uA (tt) unchanged | two RF runs a corner, now one; the open output 7 s |
+| both configurations side by side, project rows longest first | no figure | labhar_rect's 3.5 minutes off the wall time |
+
+Tried and dropped, because the figures moved:
+
+| Change | Figures before, after (tt / ss_cold / ff_hot) |
+|---|---|
+| chain at reltol 1e-3 | store_rise 1.866 / 1.605 / 1.613 mV, 1.670 / 1.394 / 1.657 mV |
+| chain with trapezoidal integration | store_rise 1.866 / 1.605 / 1.613 mV, 1.937 / 1.665 / 1.673 mV |
+| chain_m6 at reltol 1e-3 | store_rise -0.687 / -1.202 / -0.924 mV, -0.853 / -1.369 / -1.021 mV |
+| store at reltol 1e-3 | i_store 9.348 / 7.464 / 6.832 uA, 8.341 / 6.111 / 5.884 uA |
+| osc and pump_load at reltol 1e-3 | in [Front end testbenches](doc/frontend.rst), up to 10% on boost_v and 6% on iout |
+| model reference at reltol 1e-3 | 8.060, 7.136 uA at ff_hot |
+
+The before figures of the first three changes and of chain come from
+`signoff run signoff/labhar.toml --out build/base/labhar` on revision 15627b0
+and `signoff sim ... --out build/rel3` and `build/trap` with the options
+changed in a scratch copy, and the store figures from `build/store4` (1e-4)
+and `build/store5`. The whole-core benches spend most of their time in
+device evaluation of the extracted rectifier, whose 8 diodes are simulated
+finger by finger as 96 devices, and the chain's storage rise of under 2 mV on
+1.8 V is the figure that moves first with a looser tolerance.
+
+signoff starts the bench runs in the order of the rows, the specification's
+before the project's, with as many at once as there are cores (read from the
+run folders' times in `build/base/labhar`). The specification's rows start
+chain first and chain_m6 last, so the stretch rows' three 20-minute runs start
+about 18 minutes into the run and end it. The project's own rows now list
+their longest benches first.
+
+The open items are in `signoff/pending`, which CI prints before the run: the
+ring and the pump, which are not drawn yet. The block notes are
+[Rectifier layout](doc/layout.rst), [Crossings](doc/crossings.rst),
+[Chain model](doc/model.rst), [Front end testbenches](doc/frontend.rst),
 [Trim register](doc/trim.rst) and the [design review](doc/design_review.rst).
 Each design failure met on the way has a note in `doc/failures/`, and the
 attempt records are in `doc/attempts/`.
@@ -161,10 +228,11 @@ Other targets:
 |---|---|
 | `make limiter` | sweeps the limiter stacks at the corners |
 | `make lmatch` | sizes the L-match again on the extracted rectifier and rewrites `benches/lmatch.inc` |
-| `make rect-thevenin` | fits the extracted rectifier's output at -3 dBm and rewrites `benches/rect_thevenin.inc` |
+| `make rect-thevenin` | fits the extracted rectifier's output at -3 dBm and rewrites `benches/rect_thevenin.inc`, which no signoff bench includes |
 | `make layout-png` | draws the rectifier's layout into `doc/img/` |
 | `make crossings` | each block's shortest bench at the four crossings ([Crossings](doc/crossings.rst)) |
 | `make model`, `make model-charge` | the model's agreement at tt, and its charge-up at the three corners |
+| `make model-levels` | the model against the transistors at 1.8 and 2.4 V at tt ([Chain model](doc/model.rst)) |
 | `make trim-flow`, `make logic` | the trim register through the OpenROAD flow, and its Icarus bench |
 | `make datasheet` | the datasheet's plots |
 | `make characteristics RUN_LABEL="..."` | the datasheet's table from a whole signoff run |
