@@ -188,7 +188,12 @@ changed in a scratch copy, and the store figures from `build/store4` (1e-4)
 and `build/store5`. The whole-core benches spend most of their time in
 device evaluation of the extracted rectifier, whose 8 diodes are simulated
 finger by finger as 96 devices, and the chain's storage rise of under 2 mV on
-1.8 V is the figure that moves first with a looser tolerance.
+1.8 V is the figure that moves first with a looser tolerance. A scratch run of
+the chain's first 0.4 us at tt took 124 s of analysis time with the extracted
+rectifier and 72 s with the rectifier's schematic in its place, so the
+extracted rectifier carries about 40% of every whole-core run. Fewer, wider
+diode fingers in its layout are the largest saving left, and they are a
+change to the drawn design, not to a testbench.
 
 signoff starts the bench runs in the order of the rows, the specification's
 before the project's, with as many at once as there are cores (read from the
