@@ -134,8 +134,9 @@ would take about two hours, close to CI's cut-off of 120 minutes.
 CPU time of each run in that CI run, in seconds, sampled every 5 s from the
 ngspice and Icarus processes of each run folder (runs under 5 s are given by
 their wall time). Eight runs and the model bench's block runs shared the 8
-cores, and the same runs take 20 to 40% less CPU time on a lightly loaded
-machine (for example store at 500 to 605 s in `build/store5`).
+cores, and the same runs took 20 to 40% less CPU time with fewer runs beside
+them (for example store at 500 to 605 s in `build/store5`, and chain at 818 s
+in the second landing's record).
 
 | Bench | tt | ss_cold | ff_hot | Note |
 |---|---|---|---|---|
@@ -181,11 +182,13 @@ Tried and dropped, because the figures moved:
 | osc and pump_load at reltol 1e-3 | in [Front end testbenches](doc/frontend.rst), up to 10% on boost_v and 6% on iout |
 | model reference at reltol 1e-3 | 8.060, 7.136 uA at ff_hot |
 
-The before figures of the first three changes and of chain come from
-`signoff run signoff/labhar.toml --out build/base/labhar` on revision 15627b0
-and `signoff sim ... --out build/rel3` and `build/trap` with the options
-changed in a scratch copy, and the store figures from `build/store4` (1e-4)
-and `build/store5`. The whole-core benches spend most of their time in
+The before figures come from `signoff run` of both configurations on
+revision 15627b0 (`--out build/base/labhar` and `build/base/rect`), and the
+after figures of the option changes from `signoff sim` in a scratch copy with
+the options changed (`--out build/rel3`, `build/rel3_rect`,
+`build/rel3_idle` and `build/trap`). The store figures are from
+`build/store4` (whole-burst window, 3.5 us) and `build/store5` (the bench as
+it is now). The whole-core benches spend most of their time in
 device evaluation of the extracted rectifier, whose 8 diodes are simulated
 finger by finger as 96 devices, and the chain's storage rise of under 2 mV on
 1.8 V is the figure that moves first with a looser tolerance. A scratch run of
