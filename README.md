@@ -162,7 +162,7 @@ and after on the same bench at the three corners.
 
 | Change | Figures before, after (tt / ss_cold / ff_hot) | CPU a run, before and after |
 |---|---|---|
-| rect at reltol 1e-3 | rect_clamp 1.05455 / 1.06003 / 1.04744 V, 1.0545 / 1.0600 / 1.0474 V; vdiode_max 0.8400 / 0.9072 / 0.7635 V, 0.8402 / 0.9075 / 0.7633 V | 231 s, 125 s (tt) |
+| rect at reltol 1e-3 | rect_clamp 1.05455 / 1.06003 / 1.04744 V, 1.0545 / 1.0600 / 1.0474 V; vdiode_max 0.8400 / 0.9072 / 0.7635 V, 0.8402 / 0.9075 / 0.7633 V | 231 s, 125 s (tt, the deck run by hand) |
 | frontend at reltol 1e-3 | clamp 1.05427 / 1.05988 / 1.04674 V, 1.05421 / 1.05982 / 1.04667 V; diode_stress 0.8760 / 0.9590 / 0.7704 V, 0.8753 / 0.9587 / 0.7699 V | 358 to 392 s, 169 to 180 s |
 | idle at reltol 1e-3 | p_uw 7.554, 7.535 uW (tt) | 617 s, 195 s |
 | store: whole-burst window | i_store 9.349 / 7.527 / 6.938 uA, 9.348 / 7.464 / 6.832 uA (3.5 us runs) | unchanged |
