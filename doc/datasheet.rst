@@ -136,14 +136,14 @@ which names its runs in each title. All are at the typical corner.
 .. figure:: img/store_current.png
 
    Net charging current into the storage node held at each voltage, -3 dBm,
-   10 uA load, reset released (transistors with the extracted rectifier,
-   store testbench at tt). From 2.6 V up the testbench voids its run,
-   because the rail is still settling from its operating point after
-   2.5 us. Above about 2.84 V the enable comparator stops the ring for
-   good, so the chain charges the node no further. The sweep was drawn with
-   the store testbench as it was before its whole-burst window and settled
-   start. At 2.1 V and tt the two give 9.349 and 9.346 uA, and the other
-   points were not run again.
+   10 uA load, reset released, averaged over whole burst periods of the
+   ring's enable (schematic with the extracted rectifier, store testbench at
+   tt, ``signoff sim signoff/labhar.toml store --corner tt --at
+   v_hold=2.0,2.2,2.6,2.8 --out build/store_sweep`` and the 1.8 and 2.4 V
+   points of ``build/store_levels``). Above about 2.84 V the enable
+   comparator stops the ring for good, so the chain charges the node no
+   further. The points scatter by a few tenths of a microampere with the
+   bursts that fall in the window (9.35 uA at 2.1 V in the CI run).
 
 .. figure:: img/droop.png
 

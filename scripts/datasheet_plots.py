@@ -20,9 +20,9 @@ CONFIG = "signoff/labhar.toml"
 RUNS = ROOT / "build" / "datasheet"
 IMAGES = ROOT / "doc" / "img"
 CORNER = "tt"
-# Below 1.7 V the reset holds the MCU. From 2.6 V up the store bench finds its
-# rail still settling from the operating point after 2.5 us and voids the run.
-STORE_HOLDS = ["1.8", "2.0", "2.2", "2.4"]
+# Below 1.7 V the reset holds the MCU, and above about 2.84 V the enable stops
+# the ring for good.
+STORE_HOLDS = ["1.8", "2.0", "2.2", "2.4", "2.6", "2.8"]
 SCRIPT = "scripts/datasheet_plots.py"
 
 # 640 x 400 px
@@ -194,6 +194,10 @@ def store(config):
     trip = spec_row(config, "reset_rise")
     out = RUNS / "store"
     simulate("store", out, ["--at", "v_hold=" + ",".join(STORE_HOLDS), "-j", "2"])
+    plot_store(out, limit, trip)
+
+
+def plot_store(out, limit, trip):
     netlist = netlist_of(out, "store")
 
     holds, currents = [], []
