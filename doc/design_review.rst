@@ -222,7 +222,9 @@ table, from the run named there.
        rail and voids a run whose rail is more than 1% from 1.2 V (failure
        note Store testbench at ss_cold with the rail out of regulation).
      - store bench (store_past_reset) and model bench (model_agree) at
-       every corner
+       every corner; the store bench held at 1.8 and 2.4 V regulates at
+       every corner but ss_cold at 2.4 V, where its operating point fails
+       (README, Results)
    * - R18
      - The osc, pump and charge benches fed the ring and pump from a stiff
        source, so pump_iout read 146 uA at tt and the charge rows could not

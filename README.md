@@ -106,6 +106,11 @@ Some of these figures need a reading beside them.
   gave a figure. It now starts from a 500 us transient operating point with
   the rail regulated and voids a run whose rail is over 1% from 1.2 V
   (failure note Store testbench at ss_cold with the rail out of regulation).
+  Held at 1.8 and 2.4 V it regulates at tt and ff_hot (9.58 and 7.94 uA,
+  8.34 and 2.13 uA) and at 1.8 V at ss_cold (8.22 uA). At ss_cold and 2.4 V
+  its transient operating point stops on a time step too small, so that
+  level has no figure (`signoff sim signoff/labhar.toml store --corner
+  tt,ss_cold,ff_hot --at v_hold=1.8,2.4 --out build/store_levels`).
 - The osc, pump_load and first power-up runs are on the real front end (RF
   source, L-match and extracted rectifier) ([Front end testbenches](doc/frontend.rst)).
   charge_from_zero and charge_reset_hold replace the charge bench's rows
