@@ -9,7 +9,7 @@ CROSSINGS := crossings/labhar_crossings.toml
 CROSSING_CORNERS := ss_cold_lowres,ff_hot_highres,ff_hot_lowstore,ss_cold_fullstore
 CROSSING_BENCHES := frontend osc pump pump_load startup loop droop por
 
-.PHONY: all build gmid layout layout-png chain lmatch rect-thevenin limiter model model-charge model-levels crossings test pytest signoff datasheet characteristics clean
+.PHONY: all build gmid layout layout-png chain lmatch rect-thevenin limiter model model-charge model-levels crossings release test pytest signoff datasheet characteristics clean
 
 all: build chain
 
@@ -79,6 +79,11 @@ signoff: build
 # each block's shortest bench at the crossings, outside CI
 crossings: build
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 8 --out build/crossings
+
+# reset release while the chain charges a small storage node, three corners side by side, outside CI
+RELEASE := release/labhar_release.toml
+release: build
+	$(SIGNOFF) sim $(RELEASE) release --corner tt,ss_cold,ff_hot -j 3 --out build/release
 
 # trim register: stock ORFS flow into build/trim_flow, and the Icarus bench on RTL and routed netlist
 .PHONY: trim-flow logic

@@ -137,8 +137,9 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     # signoff sim --at v_hold=1.8 moves the held level off the specification's 2.0 V
     v_hold = float(os.environ.get("SIGNOFF_V_HOLD", "2.0"))
-    # MODEL_JOBS can only narrow the pool, to share the machine
-    jobs = min(4, os.cpu_count() or 1, int(os.environ.get("MODEL_JOBS", "4")))
+    # The pool follows the CPU affinity rather than the core count, so that a
+    # run under taskset sizes it right, and MODEL_JOBS can only narrow it.
+    jobs = min(4, len(os.sched_getaffinity(0)), int(os.environ.get("MODEL_JOBS", "4")))
     if jobs < 1:
         raise RuntimeError("MODEL_JOBS must be 1 or more")
     bench = Bench(work, jobs)

@@ -39,9 +39,21 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 
 .control
 set num_threads=1
-save v(xcore.VRECT) v(xcore.CLK) v(xcore.xosc.en) v(VSTORE) v(VRAIL) v(NRST)
+save v(xcore.VRECT) v(xcore.CLK) v(xcore.xosc.en) v(VSTORE) v(VRAIL) v(NRST) v(xcore.xpor.hold)
 tran 50p $&t_stop 0 50p
-wrdata osc.dat v(xcore.VRECT) v(xcore.CLK) v(xcore.xosc.en) v(VSTORE) v(VRAIL) v(NRST)
+wrdata osc.dat v(xcore.VRECT) v(xcore.CLK) v(xcore.xosc.en) v(VSTORE) v(VRAIL) v(NRST) v(xcore.xpor.hold)
+
+* The operating point comes from ngspice's transient fallback, so the run is
+* void unless it starts empty.
+let start_vrect = abs(v(xcore.VRECT)[0])
+let start_vstore = abs(v(VSTORE)[0])
+let start_vrail = abs(v(VRAIL)[0])
+let start_nrst = abs(v(NRST)[0])
+let start_hold = abs(v(xcore.xpor.hold)[0])
+if start_vrect > 0.01 | start_vstore > 0.01 | start_vrail > 0.01 | start_nrst > 0.01 | start_hold > 0.01
+  echo "error: the run does not start from an empty core"
+  quit 1
+end
 
 * supply arrival
 let t_supply = -1
@@ -96,6 +108,18 @@ if vstore_end < 0 | vrect_end < 0 | vrail_end < 0 | nrst_max < -0.1
   quit 1
 end
 
+* reset hold node over the last 0.25 us
+* NRST cannot rise while the rail is this low, so the reset is judged on the
+* comparator's hold node, which must follow the storage node.
+let hold_gap = abs(v(VSTORE) - v(xcore.xpor.hold))
+let hold_gap_max = -10
+let t_hold = t_stop - 0.25u
+meas tran hold_gap_max max hold_gap from=$&t_hold to=$&t_stop
+if hold_gap_max < -9
+  echo "error: the hold measure did not run"
+  quit 1
+end
+
 let t_supply_us = t_supply*1e6
 let boost = vstore_end - vrect_end
 echo "t_supply_us = $&t_supply_us"
@@ -105,5 +129,6 @@ echo "vstore_end_v = $&vstore_end"
 echo "vrail_end_v = $&vrail_end"
 echo "boost_v = $&boost"
 echo "nrst_max_v = $&nrst_max"
+echo "hold_gap_v = $&hold_gap_max"
 .endc
 .end

@@ -250,3 +250,39 @@ table, from the run named there.
      - the CI run's wall and CPU time in the README (Simulation time):
        46.5 minutes and 319.5 CPU-minutes on a clean clone of revision
        3831855, so the aim is not met yet
+   * - R21
+     - charge_reset_hold held NRST under 0.3 V in the osc run, but NRST
+       comes from an inverter on a rail that reaches only about 0.1 V
+       there, so a comparator stuck in release passed it.
+     - serious
+     - The row is replaced by charge_hold_follow, which holds the
+       comparator's own hold node within 0.1 V of the storage node over
+       the last 0.25 us of the same run. The osc bench also voids a run
+       that does not start from an empty core.
+     - osc bench at every corner. On a copy whose second stage is forced
+       to release (XMN2's gate on VSTORE, not a CI fault), the osc bench
+       at tt gives the figure recorded in the README (Results).
+   * - R22
+     - No transistor run released the reset while the chain itself
+       charged the node.
+     - serious
+     - ``benches/release.sp`` runs the whole core on the RF source, the
+       L-match and the extracted rectifier from 1.97 V on 220 pF, with the
+       MCU load stepping from 2 to 10 uA at release. It runs 3 us, too
+       long for CI, so it is the make target ``make release`` with rows on
+       the release level, NRST before it and the node's rise after it.
+     - ``make release`` at the three corners, figures in the README
+       (Results)
+   * - R25
+     - The whole CI emulated on 2 cores took 127 minutes, past the
+       120-minute cut-off, and every whole-core run simulated 279 MOS, 96
+       of them the rectifier's diode fingers and 68 the LDO's trim tree.
+     - serious
+     - The diodes are drawn as 4 fingers of 15 um (32 devices instead of
+       96) and the trim shorts binary groups of the LDO's top divider leg
+       with 4 PMOS switches at the rail end, in place of the 68-device
+       tree. A whole-core run now holds 151 MOS.
+     - rect configuration and the LDO benches before and after at the three
+       corners and the crossings (README, Simulation time); the whole CI
+       of this revision was not timed on a clean clone, so the time bar
+       stays open

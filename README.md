@@ -80,7 +80,7 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.5 uA (ss_cold) | sch + rect |
 | model_release (project, 10 nF) | at most 4160 us | 971 us | 1123 us (ss_cold) | model |
 | charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.159 V | 0.142 V (ss_cold) | sch + rect |
-| charge_reset_hold (project) | at most 0.3 V | 0.42 mV | 0.49 mV (ss_cold) | sch + rect |
+| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.4 mV | 9.1 mV (ss_cold) | sch + rect, this revision's osc runs |
 | startup_rail_peak (project) | at most 1.32 V | 1.281 V | 1.281 V (tt) | sch |
 | startup_rail_peak_cold_full (project) | at most 1.32 V | | 1.302 V (ss_cold, 3.3 V) | sch |
 | reset_rise_late_vref (project) | 1.92 to 2.08 V | 2.011 V | 2.004 to 2.020 V | sch |
@@ -125,8 +125,66 @@ Some of these figures need a reading beside them.
   Stretch rows gate nothing.
 - signoff notes that the loop, por, frontend, startup, store, osc and
   pump_load benches reached an operating point only through ngspice's
-  transient operating point. Each of them checks that it landed on the state
-  it expects and voids its run otherwise.
+  transient operating point. The loop, por, frontend, startup and store
+  benches check that they landed on the state they expect and void the run
+  otherwise, and osc voids a run that does not start from an empty core.
+  pump_load does not check its starting state yet.
+
+## This revision: fewer devices and a reset row that can fail
+
+Every whole-core run simulated 279 MOS, of which 96 were the extracted
+rectifier's diode fingers and 68 the LDO's trim tree and its inverters. Both
+are redrawn, and a whole-core run now holds 151 MOS.
+
+- The rectifier's diodes are drawn as 4 fingers of 15 um instead of 12 of
+  5 um ([Rectifier layout](doc/layout.rst)), since Magic extracts every
+  finger as a device. Three fingers of 20 um failed the kit's latch-up
+  spacing (failure note Rectifier diodes of three 20 um fingers). The
+  rectifier's configuration is SIGNOFF PASS with DRC, LVS and its layout
+  fault. `make lmatch`, run on the new extraction, gives an input impedance
+  of 180.9 - 266.0j ohm against 192.1 - 265.1j ohm, and the committed match
+  then leaves a reflection of 0.026 (0.003 dB), so `benches/lmatch.inc`
+  is kept.
+- The LDO's trim shorts groups of 8, 4, 2 and 1 units of the divider's top
+  leg with four PMOS switches at the rail end, which need no inverters
+  ([Trim register](doc/trim.rst)). The 68 devices become 4 (failure note
+  Trim divider units of 1 um width).
+- charge_reset_hold could not fail, because the rail that feeds NRST is near
+  0.1 V in the osc run. charge_hold_follow replaces it and holds the reset
+  comparator's hold node within 0.1 V of the storage node over the run's last
+  0.25 us. On a copy with the comparator's second stage forced to release
+  (XMN2's gate on VSTORE), the osc bench at tt gave 0.782 V, a miss, while
+  the old row read 0.05 mV on the same run, a pass.
+- `make release` runs the reset release on the real chain outside CI
+  ([design review](doc/design_review.rst), R22).
+
+Figures before and after, at tt / ss_cold / ff_hot. "Before" is the CI run of
+revision 3831855 for whole-core and rectifier benches, and `signoff sim` of
+the committed LDO in a scratch copy for the LDO benches. "After" comes from
+`signoff sim` of this revision with 3 to 8 runs side by side on 8 cores.
+
+| Bench, figure | Before | After | CPU a run, before and after |
+|---|---|---|---|
+| rect (extracted), rect_clamp | 1.0545 / 1.0600 / 1.0474 V | 1.0544 / 1.0599 / 1.0473 V | 140 to 146 s, 74 s wall for the three corners |
+| rect, vdiode_max | 0.8402 / 0.9075 / 0.7633 V | 0.8493 / 0.9167 / 0.7729 V | |
+| osc, cycles | 29 / 16 / 58 | 29 / 16 / 58 | 549 to 652 s, 375 s on average |
+| osc, boost_v | 0.159 / 0.142 / 0.185 V | 0.156 / 0.137 / 0.182 V | |
+| store, i_store_ua | 9.35 / 7.40 / 6.83 uA | 8.94 uA (tt) | 774 s, 400 s (tt) |
+| trim, rail_trim_mc (worst of 30) | 0.278 / 0.253 / 0.235 % | 0.263 / 0.251 / 0.276 % | 616 s, 207 s (three corners with samples) |
+| loop, pm_light | 66.45 / 74.48 / 54.70 deg | 66.43 / 74.47 / 54.67 deg | 61 s, 18 s (seven corners, decks alone) |
+| startup, startup_rail_peak_cold_full | 1.3022 V | 1.3021 V | |
+| droop, release_dip | 115.3 / 81.0 / 112.5 mV | 115.5 / 80.6 / 112.9 mV | 17 s, 8 s (seven corners, decks alone) |
+
+The diode stress rises by about 1% with the new fingers' larger drain
+perimeter. The store figure falls by 4% at tt. The untrimmed rail error
+grows from at most 0.025% to 0.062%, half a trim step, because the switches'
+on-resistance differs between corners. The trim and LDO rows were also run
+at the four crossings, where every row stays met.
+
+The whole `.ci/run` of this revision was not run on a clean clone before it
+was submitted, so its wall and CPU time on 8 cores and emulated on 2 cores
+are not measured yet, and the time bars stay open. The figures in the
+Results table other than those named above come from the run of 3831855.
 
 ## Simulation time
 
