@@ -278,11 +278,13 @@ table, from the run named there.
        120-minute cut-off, and every whole-core run simulated 279 MOS, 96
        of them the rectifier's diode fingers and 68 the LDO's trim tree.
      - serious
-     - The diodes are drawn as 4 fingers of 15 um (32 devices instead of
-       96) and the trim shorts binary groups of the LDO's top divider leg
-       with 4 PMOS switches at the rail end, in place of the 68-device
-       tree. A whole-core run now holds 151 MOS.
-     - rect configuration and the LDO benches before and after at the three
-       corners and the crossings (README, Simulation time); the whole CI
-       of this revision was not timed on a clean clone, so the time bar
-       stays open
+     - The LDO's trim shorts binary groups of its top divider leg with 4
+       PMOS switches at the rail end, in place of the 68-device tree, so a
+       whole-core run holds 215 MOS. The rectifier drawn in 4 fingers of
+       15 um passed its configuration and took 38 to 48% off the chain and
+       store runs, but moved model_agree at tt to 20.15%, so the drawing
+       stays at 12 fingers until the model's rectifier fit is mended.
+     - LDO benches before and after at the three corners and the crossings
+       (README, This revision), record Rectifier diodes in fewer fingers.
+       The whole CI of this revision was not timed on a clean clone, so the
+       time bar stays open.

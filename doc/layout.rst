@@ -38,15 +38,12 @@ right joins its top plate, the VRECT track and the shunt drain to the bus.
 Wells and plates
 ----------------
 
-Each diode is a 4-finger PMOS (15 um fingers) in its own n-well, and its own n-tap above the
+Each diode is a 12-finger PMOS in its own n-well, and its own n-tap above the
 gate bar joins the well to the gate and the drain on one Metal1 block. The
 second diode of each stage is mirrored, so that both diodes meet the stage
 node a_k at the top and the hold node o_k at the bottom. The first stage's
 well sits below the substrate on each negative half-cycle, as the
-architecture expects, and is no larger than the others. Four fingers keep
-every part of the active within the kit's 20 um of its n-tap (rule LU.a), and
-keep the extracted netlist at 32 diode devices, because every finger is a
-device of its own in the benches.
+architecture expects, and is no larger than the others.
 
 Coupling capacitors have their bottom plate (Metal5) on RFIN. Hold and
 reservoir bottom plates are on VSS, and Metal5 straps between the hold

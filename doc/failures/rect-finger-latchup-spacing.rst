@@ -19,3 +19,7 @@ Four fingers of 15 um keep every part of the active within reach of the tap.
 DRC and LVS are clean, and the rect testbench gives rect_clamp 1.0544,
 1.0599 and 1.0473 V (tt, ss_cold, ff_hot) against 1.0545, 1.0600 and
 1.0474 V before (extracted layout, ``signoff run signoff/labhar_rect.toml``).
+
+The committed drawing is back at 12 fingers, because the 4-finger rectifier
+moved the chain model's agreement past its limit (record Rectifier diodes in
+fewer fingers).

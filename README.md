@@ -130,61 +130,75 @@ Some of these figures need a reading beside them.
   otherwise, and osc voids a run that does not start from an empty core.
   pump_load does not check its starting state yet.
 
-## This revision: fewer devices and a reset row that can fail
+## This revision: a trim with fewer devices and a reset row that can fail
 
-Every whole-core run simulated 279 MOS, of which 96 were the extracted
-rectifier's diode fingers and 68 the LDO's trim tree and its inverters. Both
-are redrawn, and a whole-core run now holds 151 MOS.
+Every whole-core run simulated 279 MOS, of which 96 are the extracted
+rectifier's diode fingers and 68 were the LDO's trim tree and its inverters.
 
-- The rectifier's diodes are drawn as 4 fingers of 15 um instead of 12 of
-  5 um ([Rectifier layout](doc/layout.rst)), since Magic extracts every
-  finger as a device. Three fingers of 20 um failed the kit's latch-up
-  spacing (failure note Rectifier diodes of three 20 um fingers). The
-  rectifier's configuration is SIGNOFF PASS with DRC, LVS and its layout
-  fault. `make lmatch`, run on the new extraction, gives an input impedance
-  of 180.9 - 266.0j ohm against 192.1 - 265.1j ohm, and the committed match
-  then leaves a reflection of 0.026 (0.003 dB), so `benches/lmatch.inc`
-  is kept.
-- The LDO's trim shorts groups of 8, 4, 2 and 1 units of the divider's top
-  leg with four PMOS switches at the rail end, which need no inverters
-  ([Trim register](doc/trim.rst)). The 68 devices become 4 (failure note
-  Trim divider units of 1 um width).
+- The LDO's trim now shorts groups of 8, 4, 2 and 1 units of the divider's
+  top leg with four PMOS switches at the rail end, which need no inverters
+  ([Trim register](doc/trim.rst)). The 68 devices become 4, and a
+  whole-core run holds 215 MOS (failure note Trim divider units of 1 um
+  width).
+- The rectifier's diodes were redrawn as 4 fingers of 15 um, which took 38
+  to 48% off the chain and store runs, but the model's agreement at tt moved
+  from 13.6% to 20.15%, past its limit. The drawing stays at 12 fingers
+  (record Rectifier diodes in fewer fingers).
 - charge_reset_hold could not fail, because the rail that feeds NRST is near
   0.1 V in the osc run. charge_hold_follow replaces it and holds the reset
   comparator's hold node within 0.1 V of the storage node over the run's last
   0.25 us. On a copy with the comparator's second stage forced to release
   (XMN2's gate on VSTORE), the osc bench at tt gave 0.782 V, a miss, while
-  the old row read 0.05 mV on the same run, a pass.
+  the old row read 0.05 mV on the same run, a pass (that run had the
+  4-finger rectifier).
 - `make release` runs the reset release on the real chain outside CI
-  ([design review](doc/design_review.rst), R22).
+  ([design review](doc/design_review.rst), R22): the whole core on the RF
+  source, the L-match and the extracted rectifier, from 1.97 V on 220 pF,
+  with the MCU load stepping from 2 to 10 uA at release, for 3 us. Its one
+  recorded run (`build/release`) had the 4-finger rectifier and the trim
+  divider, and is not repeated on this revision's 12-finger rectifier.
 
-Figures before and after, at tt / ss_cold / ff_hot. "Before" is the CI run of
-revision 3831855 for whole-core and rectifier benches, and `signoff sim` of
-the committed LDO in a scratch copy for the LDO benches. "After" comes from
-`signoff sim` of this revision with 3 to 8 runs side by side on 8 cores.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| release level (1.92 to 2.08 V) | 2.052 V | 2.074 V | 2.034 V |
+| tap at VREF (trip without the comparator's delay) | 2.006 V | 2.008 V | 2.002 V |
+| comparator delay, its share of the level | 0.97 us, 46 mV | 1.72 us, 66 mV | 0.65 us, 32 mV |
+| highest NRST before release (at most 0.3 V) | 1.3 uV | 22.4 mV | 1.7 uV |
+| rail at release | 1.218 V | 1.237 V | 1.209 V |
+| node rise after release, window | 34.2 mV, 1.33 us | 9.0 mV, 0.39 us | 37.9 mV, 1.72 us |
+| net current after release (C dV/dt) | 5.67 uA | 5.06 uA | 4.85 uA |
+
+  The chain lifts 220 pF at 38 to 49 mV/us, about ten times the por
+  bench's ramp, so the slow comparator releases 30 to 66 mV above its
+  static trip, and ss_cold keeps only 6.5 mV of margin to 2.08 V. At the
+  product's few mV/us on 10 nF that share is smaller, which the por rows
+  show. While the node ramps this fast the LDO's slow loop lets the rail
+  rise with it, to 3.1% over 1.2 V at ss_cold at the release, which also
+  takes current from the node. No run at the product's ramp shows the rail
+  there yet.
+
+Figures before and after the trim change, at tt / ss_cold / ff_hot. "Before"
+is the CI run of revision 3831855 for the whole-core benches, and `signoff
+sim` of the committed LDO in a scratch copy for the LDO benches. "After"
+comes from `signoff sim` of this revision with 3 to 8 runs side by side on 8
+cores.
 
 | Bench, figure | Before | After | CPU a run, before and after |
 |---|---|---|---|
-| rect (extracted), rect_clamp | 1.0545 / 1.0600 / 1.0474 V | 1.0544 / 1.0599 / 1.0473 V | 140 to 146 s, 74 s wall for the three corners |
-| rect, vdiode_max | 0.8402 / 0.9075 / 0.7633 V | 0.8493 / 0.9167 / 0.7729 V | |
-| osc, cycles | 29 / 16 / 58 | 29 / 16 / 58 | 549 to 652 s, 375 s on average |
-| osc, boost_v | 0.159 / 0.142 / 0.185 V | 0.156 / 0.137 / 0.182 V | |
-| store, i_store_ua | 9.35 / 7.40 / 6.83 uA | 8.94 uA (tt) | 774 s, 400 s (tt) |
 | trim, rail_trim_mc (worst of 30) | 0.278 / 0.253 / 0.235 % | 0.263 / 0.251 / 0.276 % | 616 s, 207 s (three corners with samples) |
 | loop, pm_light | 66.45 / 74.48 / 54.70 deg | 66.43 / 74.47 / 54.67 deg | 61 s, 18 s (seven corners, decks alone) |
 | startup, startup_rail_peak_cold_full | 1.3022 V | 1.3021 V | |
 | droop, release_dip | 115.3 / 81.0 / 112.5 mV | 115.5 / 80.6 / 112.9 mV | 17 s, 8 s (seven corners, decks alone) |
+WHOLECORE
 
-The diode stress rises by about 1% with the new fingers' larger drain
-perimeter. The store figure falls by 4% at tt. The untrimmed rail error
-grows from at most 0.025% to 0.062%, half a trim step, because the switches'
-on-resistance differs between corners. The trim and LDO rows were also run
-at the four crossings, where every row stays met.
+The untrimmed rail error grows from at most 0.025% to 0.062%, half a trim
+step, because the switches' on-resistance differs between corners. The trim
+and LDO rows were also run at the four crossings, where every row stays met.
 
 The whole `.ci/run` of this revision was not run on a clean clone before it
 was submitted, so its wall and CPU time on 8 cores and emulated on 2 cores
-are not measured yet, and the time bars stay open. The figures in the
-Results table other than those named above come from the run of 3831855.
+are not measured, and the time bars stay open. The figures in the Results
+table other than those named above come from the run of 3831855.
 
 ## Simulation time
 
