@@ -43,21 +43,21 @@ release, the figure at tt was 0.782 V. It still prints the highest NRST as
 operating point comes from ngspice's transient fallback.
 
 Figures from ``signoff sim`` of the osc bench at the three corners on the
-revision with 4-finger rectifier diodes (schematic with the extracted
+revision with the LDO's trim divider (schematic with the extracted
 rectifier):
 
 ================  ==============================  ========  =======  ========
 Figure            Row (limit)                     tt        ss_cold  ff_hot
 ================  ==============================  ========  =======  ========
 cycles            osc_startup (at least 5)        29        16       58
-boost_v           charge_from_zero (at least 0)   0.156 V   0.137 V  0.182 V
-hold_gap_v        charge_hold_follow (at most     4.4 mV    9.1 mV   2.6 mV
+boost_v           charge_from_zero (at least 0)   0.159 V   0.155 V  0.185 V
+hold_gap_v        charge_hold_follow (at most     4.5 mV    10.9 mV  2.6 mV
                   0.1 V)
 nrst_max_v        printed only                    0.42 mV   0.49 mV  0.34 mV
-t_supply_us       printed only                    0.112     0.144    0.102
-vrect_end_v       printed only                    0.626 V   0.732 V  0.521 V
-vstore_end_v      printed only                    0.782 V   0.869 V  0.703 V
-vrail_end_v       printed only                    0.094 V   0.055 V  0.130 V
+t_supply_us       printed only                    0.110     0.142    0.101
+vrect_end_v       printed only                    0.627 V   0.735 V  0.522 V
+vstore_end_v      printed only                    0.786 V   0.890 V  0.708 V
+vrail_end_v       printed only                    0.096 V   0.056 V  0.132 V
 ================  ==============================  ========  =======  ========
 
 The run is ``signoff sim signoff/labhar.toml osc --corner tt,ss_cold,ff_hot

@@ -80,7 +80,7 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.5 uA (ss_cold) | sch + rect |
 | model_release (project, 10 nF) | at most 4160 us | 971 us | 1123 us (ss_cold) | model |
 | charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.159 V | 0.142 V (ss_cold) | sch + rect |
-| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.4 mV | 9.1 mV (ss_cold) | sch + rect, this revision's osc runs |
+| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 10.9 mV (ss_cold) | sch + rect, `signoff sim` of this revision's osc bench |
 | startup_rail_peak (project) | at most 1.32 V | 1.281 V | 1.281 V (tt) | sch |
 | startup_rail_peak_cold_full (project) | at most 1.32 V | | 1.302 V (ss_cold, 3.3 V) | sch |
 | reset_rise_late_vref (project) | 1.92 to 2.08 V | 2.011 V | 2.004 to 2.020 V | sch |
@@ -189,7 +189,11 @@ cores.
 | loop, pm_light | 66.45 / 74.48 / 54.70 deg | 66.43 / 74.47 / 54.67 deg | 61 s, 18 s (seven corners, decks alone) |
 | startup, startup_rail_peak_cold_full | 1.3022 V | 1.3021 V | |
 | droop, release_dip | 115.3 / 81.0 / 112.5 mV | 115.5 / 80.6 / 112.9 mV | 17 s, 8 s (seven corners, decks alone) |
-WHOLECORE
+| store, i_store_ua | 9.346 uA (tt) | 9.344 uA (tt) | 774 s, 463 s (tt) |
+| model, model_agree | 13.63 % (tt) | 13.39 % (tt) | 690 s, 657 s (tt, pool of 4) |
+| osc, cycles | 29 / 16 / 58 | 29 / 16 / 58 | 549 to 652 s, 437 s on average |
+| osc, boost_v | 0.159 / 0.142 / 0.185 V | 0.159 / 0.155 / 0.185 V | |
+| osc, hold_gap_v (new) | | 4.5 / 10.9 / 2.6 mV | |
 
 The untrimmed rail error grows from at most 0.025% to 0.062%, half a trim
 step, because the switches' on-resistance differs between corners. The trim
