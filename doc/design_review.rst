@@ -261,7 +261,7 @@ table, from the run named there.
        that does not start from an empty core.
      - osc bench at every corner. On a copy whose second stage is forced
        to release (XMN2's gate on VSTORE, not a CI fault), the osc bench
-       at tt gives the figure recorded in the README (Results).
+       at tt gives the figure recorded in the README (This revision).
    * - R22
      - No transistor run released the reset while the chain itself
        charged the node.
@@ -272,7 +272,7 @@ table, from the run named there.
        long for CI, so it is the make target ``make release`` with rows on
        the release level, NRST before it and the node's rise after it.
      - ``make release`` at the three corners, figures in the README
-       (Results)
+       (This revision), from the 4-finger rectifier
    * - R25
      - The whole CI emulated on 2 cores took 127 minutes, past the
        120-minute cut-off, and every whole-core run simulated 279 MOS, 96

@@ -321,6 +321,7 @@ Other targets:
 | `make layout-png` | draws the rectifier's layout into `doc/img/` |
 | `make crossings` | each block's shortest bench at the four crossings ([Crossings](doc/crossings.rst)) |
 | `make model`, `make model-charge` | the model's agreement at tt, and its charge-up at the three corners |
+| `make release` | the reset release on the real chain at the three corners, outside CI (`release/labhar_release.toml`) |
 | `make model-levels` | the model against the transistors at 1.8 and 2.4 V at tt ([Chain model](doc/model.rst)) |
 | `make trim-flow`, `make logic` | the trim register through the OpenROAD flow, and its Icarus bench |
 | `make datasheet` | the datasheet's plots |
