@@ -194,6 +194,8 @@ cores.
 | osc, cycles | 29 / 16 / 58 | 29 / 16 / 58 | 549 to 652 s, 437 s on average |
 | osc, boost_v | 0.159 / 0.142 / 0.185 V | 0.159 / 0.155 / 0.185 V | |
 | osc, hold_gap_v (new) | | 4.5 / 10.9 / 2.6 mV | |
+| idle, p_uw | 7.535 uW | 7.537 uW | |
+| frontend, clamp and diode_stress | 1.0542 V, 0.8753 V (tt) | 1.0542 V, 0.8753 V (tt) | |
 
 The untrimmed rail error grows from at most 0.025% to 0.062%, half a trim
 step, because the switches' on-resistance differs between corners. The trim
