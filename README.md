@@ -189,7 +189,7 @@ cores.
 | loop, pm_light | 66.45 / 74.48 / 54.70 deg | 66.43 / 74.47 / 54.67 deg | 61 s, 18 s (seven corners, decks alone) |
 | startup, startup_rail_peak_cold_full | 1.3022 V | 1.3021 V | |
 | droop, release_dip | 115.3 / 81.0 / 112.5 mV | 115.5 / 80.6 / 112.9 mV | 17 s, 8 s (seven corners, decks alone) |
-| store, i_store_ua | 9.346 uA (tt) | 9.344 uA (tt) | 774 s, 463 s (tt) |
+| store, i_store_ua | 9.346 / 7.399 / 6.827 uA | 9.344 / 7.398 / 6.828 uA | 774 s, 463 s (tt) |
 | model, model_agree | 13.63 % (tt) | 13.39 % (tt) | 690 s, 657 s (tt, pool of 4) |
 | osc, cycles | 29 / 16 / 58 | 29 / 16 / 58 | 549 to 652 s, 437 s on average |
 | osc, boost_v | 0.159 / 0.142 / 0.185 V | 0.159 / 0.155 / 0.185 V | |
