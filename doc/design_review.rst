@@ -278,13 +278,11 @@ table, from the run named there.
        120-minute cut-off, and every whole-core run simulated 279 MOS, 96
        of them the rectifier's diode fingers and 68 the LDO's trim tree.
      - serious
-     - The LDO's trim shorts binary groups of its top divider leg with 4
-       PMOS switches at the rail end, in place of the 68-device tree, so a
-       whole-core run holds 215 MOS. The rectifier drawn in 4 fingers of
-       15 um passed its configuration and took 38 to 48% off the chain and
-       store runs, but moved model_agree at tt to 20.15%, so the drawing
-       stays at 12 fingers until the model's rectifier fit is mended.
-     - LDO benches before and after at the three corners and the crossings
-       (README, This revision), record Rectifier diodes in fewer fingers.
-       The whole CI of this revision was not timed on a clean clone, so the
-       time bar stays open.
+     - Two redraws were tried and both are back as they were: the
+       rectifier in 4 fingers of 15 um took 38 to 48% off the chain and
+       store runs but moved model_agree at tt to 20.15%, and a trim of 4
+       PMOS switches across binary groups of the LDO's divider kept every
+       LDO row but stopped the chain's operating point at ff_hot. Open.
+     - records Rectifier diodes in fewer fingers and LDO trim with fewer
+       devices. The whole CI of this revision was not timed on a clean
+       clone, so the time bar stays open.

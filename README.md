@@ -80,7 +80,7 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.5 uA (ss_cold) | sch + rect |
 | model_release (project, 10 nF) | at most 4160 us | 971 us | 1123 us (ss_cold) | model |
 | charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.159 V | 0.142 V (ss_cold) | sch + rect |
-| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 10.9 mV (ss_cold) | sch + rect, `signoff sim` of this revision's osc bench |
+| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 10.9 mV (ss_cold) | sch + rect, `signoff sim` of the osc bench with the trim divider that was tried |
 | startup_rail_peak (project) | at most 1.32 V | 1.281 V | 1.281 V (tt) | sch |
 | startup_rail_peak_cold_full (project) | at most 1.32 V | | 1.302 V (ss_cold, 3.3 V) | sch |
 | reset_rise_late_vref (project) | 1.92 to 2.08 V | 2.011 V | 2.004 to 2.020 V | sch |
@@ -130,20 +130,20 @@ Some of these figures need a reading beside them.
   otherwise, and osc voids a run that does not start from an empty core.
   pump_load does not check its starting state yet.
 
-## This revision: a trim with fewer devices and a reset row that can fail
+## This revision: a reset row that can fail
 
-Every whole-core run simulated 279 MOS, of which 96 are the extracted
-rectifier's diode fingers and 68 were the LDO's trim tree and its inverters.
+Every whole-core run simulates 279 MOS, of which 96 are the extracted
+rectifier's diode fingers and 68 the LDO's trim tree and its inverters. Both
+were redrawn and both are back as they were, so the device count and the
+CI time are unchanged.
 
-- The LDO's trim now shorts groups of 8, 4, 2 and 1 units of the divider's
-  top leg with four PMOS switches at the rail end, which need no inverters
-  ([Trim register](doc/trim.rst)). The 68 devices become 4, and a
-  whole-core run holds 215 MOS (failure note Trim divider units of 1 um
-  width).
-- The rectifier's diodes were redrawn as 4 fingers of 15 um, which took 38
-  to 48% off the chain and store runs, but the model's agreement at tt moved
-  from 13.6% to 20.15%, past its limit. The drawing stays at 12 fingers
-  (record Rectifier diodes in fewer fingers).
+- The rectifier's diodes drawn as 4 fingers of 15 um took 38 to 48% off the
+  chain and store runs, but moved the model's agreement at tt from 13.6% to
+  20.15%, past its limit (record Rectifier diodes in fewer fingers).
+- A trim that shorts binary groups of the LDO's top divider leg with 4 PMOS
+  switches kept every LDO row met at the corners and crossings, but the
+  chain bench at ff_hot then failed its operating point (record LDO trim
+  with fewer devices).
 - charge_reset_hold could not fail, because the rail that feeds NRST is near
   0.1 V in the osc run. charge_hold_follow replaces it and holds the reset
   comparator's hold node within 0.1 V of the storage node over the run's last
@@ -177,13 +177,15 @@ rectifier's diode fingers and 68 were the LDO's trim tree and its inverters.
   takes current from the node. No run at the product's ramp shows the rail
   there yet.
 
-Figures before and after the trim change, at tt / ss_cold / ff_hot. "Before"
-is the CI run of revision 3831855 for the whole-core benches, and `signoff
-sim` of the committed LDO in a scratch copy for the LDO benches. "After"
-comes from `signoff sim` of this revision with 3 to 8 runs side by side on 8
-cores.
+Figures of the trim divider that was tried, at tt / ss_cold / ff_hot, against
+the tree. "Tree" is the CI run of revision 3831855 for the whole-core
+benches, and `signoff sim` of the tree in a scratch copy for the LDO
+benches. "Divider" comes from `signoff sim` with 3 to 8 runs side by side
+on 8 cores. The committed LDO is the tree, so only the osc rows below
+(hold_gap_v, the new row) are this revision's own, and they ran with the
+divider.
 
-| Bench, figure | Before | After | CPU a run, before and after |
+| Bench, figure | Tree | Divider | CPU a run, tree and divider |
 |---|---|---|---|
 | trim, rail_trim_mc (worst of 30) | 0.278 / 0.253 / 0.235 % | 0.263 / 0.251 / 0.276 % | 616 s, 207 s (three corners with samples) |
 | loop, pm_light | 66.45 / 74.48 / 54.70 deg | 66.43 / 74.47 / 54.67 deg | 61 s, 18 s (seven corners, decks alone) |
@@ -197,9 +199,8 @@ cores.
 | idle, p_uw | 7.535 uW | 7.537 uW | |
 | frontend, clamp and diode_stress | 1.0542 V, 0.8753 V (tt) | 1.0542 V, 0.8753 V (tt) | |
 
-The untrimmed rail error grows from at most 0.025% to 0.062%, half a trim
-step, because the switches' on-resistance differs between corners. The trim
-and LDO rows were also run at the four crossings, where every row stays met.
+With the divider the chain at ss_cold gave 1.605 mV of storage rise, as
+the tree, and the chain at ff_hot stopped in its operating point.
 
 The whole `.ci/run` of this revision was not run on a clean clone before it
 was submitted, so its wall and CPU time on 8 cores and emulated on 2 cores
