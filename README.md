@@ -80,7 +80,7 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.5 uA (ss_cold) | sch + rect |
 | model_release (project, 10 nF) | at most 4160 us | 971 us | 1123 us (ss_cold) | model |
 | charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.159 V | 0.142 V (ss_cold) | sch + rect |
-| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 10.9 mV (ss_cold) | sch + rect, `signoff sim` of the osc bench with the trim divider that was tried |
+| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 9.3 mV (ss_cold) | sch + rect, `signoff sim` of this revision's osc bench at the three corners |
 | startup_rail_peak (project) | at most 1.32 V | 1.281 V | 1.281 V (tt) | sch |
 | startup_rail_peak_cold_full (project) | at most 1.32 V | | 1.302 V (ss_cold, 3.3 V) | sch |
 | reset_rise_late_vref (project) | 1.92 to 2.08 V | 2.011 V | 2.004 to 2.020 V | sch |
