@@ -17,7 +17,7 @@ built GDS.
 Floorplan
 ---------
 
-The cell is 238.6 by 159.7 um (38,098 um2). From the bottom up it holds:
+The cell is 238.6 by 164.7 um (39,291 um2). From the bottom up it holds:
 
 - the 20 pF reservoir as three 66.5 um MIM units side by side, with the
   shunt transistor beside the last one and a TopMetal1 VRECT bus along their
@@ -38,12 +38,15 @@ right joins its top plate, the VRECT track and the shunt drain to the bus.
 Wells and plates
 ----------------
 
-Each diode is a 12-finger PMOS in its own n-well, and its own n-tap above the
+Each diode is a 6-finger PMOS (10 um fingers) in its own n-well, and its own n-tap above the
 gate bar joins the well to the gate and the drain on one Metal1 block. The
 second diode of each stage is mirrored, so that both diodes meet the stage
 node a_k at the top and the hold node o_k at the bottom. The first stage's
 well sits below the substrate on each negative half-cycle, as the
-architecture expects, and is no larger than the others.
+architecture expects, and is no larger than the others. Six fingers keep
+every part of the active within the kit's 20 um of its n-tap (rule LU.a), and
+keep the extracted netlist at 48 diode devices, because every finger is a
+device of its own in the benches.
 
 Coupling capacitors have their bottom plate (Metal5) on RFIN. Hold and
 reservoir bottom plates are on VSS, and Metal5 straps between the hold

@@ -1,11 +1,12 @@
 Trim register
 =============
 
-``rtl/labhar_trim.sv`` holds the LDO's 4-bit divider tap. It sits on VRAIL
+``rtl/labhar_trim.sv`` holds the LDO's 4-bit divider trim. It sits on VRAIL
 and is built from sg13g2 standard cells. The MCU writes its trim code once
 after each release of the reset, and the register then holds it for as long
-as the rail is up. TRIM[3:0] drives the tap tree in ``ip/labhar_ldo.spice``
-directly, so each code above 8 lifts the rail by one divider step (about
+as the rail is up. TRIM[3:0] drives the gates of the four PMOS switches in
+``ip/labhar_ldo.spice`` directly. A zero bit closes its switch and shorts
+2^k units of the divider's top leg, so each code above 8 lifts the rail by one divider step (about
 0.5 %, 6 mV) and each code below lowers it by the same amount.
 
 Ports
@@ -18,7 +19,7 @@ CLK         in        Trim clock from the MCU, rising edge
 NRST        in        Active-low reset from the reset comparator, asynchronous
 TRIM_WE     in        Write enable, sampled on the rising edge of CLK
 TRIM_D[3:0] in        Code to be written
-TRIM[3:0]   out       Code held for the LDO's tap tree
+TRIM[3:0]   out       Code held for the LDO's trim switches
 =========== ========= ========================================================
 
 Operation and reset

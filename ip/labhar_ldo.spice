@@ -50,104 +50,40 @@ XMBO gate boost_src VSTORE VSTORE sg13_hv_pmos w=4u l=2u ng=4
 * four times XMBD, 8 times the tail current, about 40 mV/us at ss_cold
 XCWS slew VSS cparasitic c=5f
 
-* divider, 1.2 Mohm from VRAIL with 16 taps 3 kohm apart
-* Tap 15 sits lowest, so a higher code gives a higher rail. Code 8 is at the
-* ratio 0.5.
-XRTOP VRAIL tap0 VSS rhigh w=0.5u l=88.6u b=1
-XRSEG0 tap0 tap1 VSS rhigh w=1u l=1.9u b=0
-XRSEG1 tap1 tap2 VSS rhigh w=1u l=1.9u b=0
-XRSEG2 tap2 tap3 VSS rhigh w=1u l=1.9u b=0
-XRSEG3 tap3 tap4 VSS rhigh w=1u l=1.9u b=0
-XRSEG4 tap4 tap5 VSS rhigh w=1u l=1.9u b=0
-XRSEG5 tap5 tap6 VSS rhigh w=1u l=1.9u b=0
-XRSEG6 tap6 tap7 VSS rhigh w=1u l=1.9u b=0
-XRSEG7 tap7 tap8 VSS rhigh w=1u l=1.9u b=0
-XRSEG8 tap8 tap9 VSS rhigh w=1u l=1.9u b=0
-XRSEG9 tap9 tap10 VSS rhigh w=1u l=1.9u b=0
-XRSEG10 tap10 tap11 VSS rhigh w=1u l=1.9u b=0
-XRSEG11 tap11 tap12 VSS rhigh w=1u l=1.9u b=0
-XRSEG12 tap12 tap13 VSS rhigh w=1u l=1.9u b=0
-XRSEG13 tap13 tap14 VSS rhigh w=1u l=1.9u b=0
-XRSEG14 tap14 tap15 VSS rhigh w=1u l=1.9u b=0
-XRBOT tap15 VSS VSS rhigh w=0.5u l=89.1u b=1
+* divider, 1.2 Mohm from VRAIL with a 4-bit trim in the top leg
+* Each trim bit shorts 2^k units of 6 kohm (one 0.5 % step) next to VRAIL, so
+* a higher code gives a higher rail. At code 8 the top leg matches XRBOT and
+* fb sits at half the rail. The units are 3 um wide because going from code 7
+* to 8 swaps 15 of them, and rhigh matching improves with area.
+XRSEG0 VRAIL top1 VSS rhigh w=3u l=12.77u b=0
+XRSEG1 top1 top2 VSS rhigh w=3u l=12.77u b=0
+XRSEG2 top2 top3 VSS rhigh w=3u l=12.77u b=0
+XRSEG3 top3 top4 VSS rhigh w=3u l=12.77u b=0
+XRSEG4 top4 top5 VSS rhigh w=3u l=12.77u b=0
+XRSEG5 top5 top6 VSS rhigh w=3u l=12.77u b=0
+XRSEG6 top6 top7 VSS rhigh w=3u l=12.77u b=0
+XRSEG7 top7 top8 VSS rhigh w=3u l=13.84u b=0
+XRSEG8 top8 top9 VSS rhigh w=3u l=12.77u b=0
+XRSEG9 top9 top10 VSS rhigh w=3u l=12.77u b=0
+XRSEG10 top10 top11 VSS rhigh w=3u l=12.77u b=0
+XRSEG11 top11 top12 VSS rhigh w=3u l=13.84u b=0
+XRSEG12 top12 top13 VSS rhigh w=3u l=12.77u b=0
+XRSEG13 top13 top14 VSS rhigh w=3u l=13.84u b=0
+XRSEG14 top14 top15 VSS rhigh w=3u l=13.84u b=0
+* The last unit of each bit is 0.5 kohm longer, the switch's on-resistance at tt,
+* so every bit keeps its binary weight when its switch closes.
+XRTOP top15 fb VSS rhigh w=0.5u l=84.54u b=1
+* 550 kohm, with the four 0.5 kohm trims making up the 600 kohm of XRBOT
+XRBOT fb VSS VSS rhigh w=0.5u l=92.26u b=1
 
-* trim bit inverters on VRAIL
-* minimum size, they drive only the tree's gates and hold still in use
-XMIN0 TRIM0_n TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMIP0 TRIM0_n TRIM0 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMIN1 TRIM1_n TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMIP1 TRIM1_n TRIM1 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMIN2 TRIM2_n TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMIP2 TRIM2_n TRIM2 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMIN3 TRIM3_n TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMIP3 TRIM3_n TRIM3 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.13u ng=1
-
-* tap tree, one transmission gate level per trim bit
-* The tree drives only the OTA gate, so its on-resistance sets no DC error
-* and the gates stay at the smallest width that contacts well.
-* TRIM0
-XMS0_0LN tap0 TRIM0_n sel0_0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_0LP tap0 TRIM0 sel0_0 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_0HN tap1 TRIM0 sel0_0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_0HP tap1 TRIM0_n sel0_0 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_1LN tap2 TRIM0_n sel0_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_1LP tap2 TRIM0 sel0_1 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_1HN tap3 TRIM0 sel0_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_1HP tap3 TRIM0_n sel0_1 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_2LN tap4 TRIM0_n sel0_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_2LP tap4 TRIM0 sel0_2 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_2HN tap5 TRIM0 sel0_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_2HP tap5 TRIM0_n sel0_2 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_3LN tap6 TRIM0_n sel0_3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_3LP tap6 TRIM0 sel0_3 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_3HN tap7 TRIM0 sel0_3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_3HP tap7 TRIM0_n sel0_3 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_4LN tap8 TRIM0_n sel0_4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_4LP tap8 TRIM0 sel0_4 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_4HN tap9 TRIM0 sel0_4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_4HP tap9 TRIM0_n sel0_4 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_5LN tap10 TRIM0_n sel0_5 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_5LP tap10 TRIM0 sel0_5 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_5HN tap11 TRIM0 sel0_5 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_5HP tap11 TRIM0_n sel0_5 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_6LN tap12 TRIM0_n sel0_6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_6LP tap12 TRIM0 sel0_6 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_6HN tap13 TRIM0 sel0_6 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_6HP tap13 TRIM0_n sel0_6 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_7LN tap14 TRIM0_n sel0_7 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_7LP tap14 TRIM0 sel0_7 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS0_7HN tap15 TRIM0 sel0_7 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS0_7HP tap15 TRIM0_n sel0_7 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-* TRIM1
-XMS1_0LN sel0_0 TRIM1_n sel1_0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1_0LP sel0_0 TRIM1 sel1_0 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS1_0HN sel0_1 TRIM1 sel1_0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1_0HP sel0_1 TRIM1_n sel1_0 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS1_1LN sel0_2 TRIM1_n sel1_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1_1LP sel0_2 TRIM1 sel1_1 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS1_1HN sel0_3 TRIM1 sel1_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1_1HP sel0_3 TRIM1_n sel1_1 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS1_2LN sel0_4 TRIM1_n sel1_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1_2LP sel0_4 TRIM1 sel1_2 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS1_2HN sel0_5 TRIM1 sel1_2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1_2HP sel0_5 TRIM1_n sel1_2 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS1_3LN sel0_6 TRIM1_n sel1_3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1_3LP sel0_6 TRIM1 sel1_3 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS1_3HN sel0_7 TRIM1 sel1_3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS1_3HP sel0_7 TRIM1_n sel1_3 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-* TRIM2
-XMS2_0LN sel1_0 TRIM2_n sel2_0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS2_0LP sel1_0 TRIM2 sel2_0 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS2_0HN sel1_1 TRIM2 sel2_0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS2_0HP sel1_1 TRIM2_n sel2_0 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS2_1LN sel1_2 TRIM2_n sel2_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS2_1LP sel1_2 TRIM2 sel2_1 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS2_1HN sel1_3 TRIM2 sel2_1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS2_1HP sel1_3 TRIM2_n sel2_1 VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-* TRIM3
-XMS3_0LN sel2_0 TRIM3_n fb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS3_0LP sel2_0 TRIM3 fb VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMS3_0HN sel2_1 TRIM3 fb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMS3_0HP sel2_1 TRIM3_n fb VRAIL sg13_lv_pmos w=0.5u l=0.13u ng=1
+* trim switches, on for a zero bit
+* The switches sit at the rail end, so a zero bit gives nearly the full rail of
+* gate drive and little body effect, and they need no inverters.
+XMT3 top8 TRIM3 VRAIL VRAIL sg13_lv_pmos w=4u l=0.13u ng=1
+XMT2 top12 TRIM2 top8 VRAIL sg13_lv_pmos w=4u l=0.13u ng=1
+XMT1 top14 TRIM1 top12 VRAIL sg13_lv_pmos w=4u l=0.13u ng=1
+XMT0 top15 TRIM0 top14 VRAIL sg13_lv_pmos w=4u l=0.13u ng=1
+* 0.59 kohm at ss_cold, a tenth of a unit, and 3.6 nA off at ff_hot, under
+* 0.4 % of the divider current
 
 .ends labhar_ldo

@@ -6,32 +6,39 @@
 * the source-well junction is forward biased in conduction and lowers |Vth|.
 * Diodes W 60u at L 0.13u: minimum L gives the most current at 0.3 to 0.5 V,
 * and 60u holds the conduction drop near 0.45 V at the pulse currents of 80 uA.
+* Six fingers of 10u: each finger is a device of its own in the extracted
+* netlist, so every finger adds simulation time to every whole-core run. The
+* silicided gate's RC, a few ps for a 10u finger, is small against the 1.09 ns
+* carrier period at any count from 4 to 12, so the count is set by the layout
+* and the chain: 20u fingers break the 20 um latch-up distance to the n-tap,
+* and 4 fingers of 15u lost 1.5 uA into a held 0.6 V and put the model's
+* agreement at tt past its limit, where 6 lost 0.4 uA.
 * Coupling 1.5 pF and hold 1 pF give N/(f C) near 3 kohm against 12 kohm of load.
 * Coupling capacitors have the bottom plate on RFIN, which the source drives,
 * so its substrate parasitic stays off the pumping nodes.
 
 * stage 1
 XCC1 a1 RFIN cap_cmim w=32u l=32u
-XD1 a1 a1 VSS a1 sg13_lv_pmos w=60u l=0.13u ng=12
-XD2 o1 o1 a1 o1 sg13_lv_pmos w=60u l=0.13u ng=12
+XD1 a1 a1 VSS a1 sg13_lv_pmos w=60u l=0.13u ng=6
+XD2 o1 o1 a1 o1 sg13_lv_pmos w=60u l=0.13u ng=6
 XCH1 o1 VSS cap_cmim w=26u l=26u
 
 * stage 2
 XCC2 a2 RFIN cap_cmim w=32u l=32u
-XD3 a2 a2 o1 a2 sg13_lv_pmos w=60u l=0.13u ng=12
-XD4 o2 o2 a2 o2 sg13_lv_pmos w=60u l=0.13u ng=12
+XD3 a2 a2 o1 a2 sg13_lv_pmos w=60u l=0.13u ng=6
+XD4 o2 o2 a2 o2 sg13_lv_pmos w=60u l=0.13u ng=6
 XCH2 o2 VSS cap_cmim w=26u l=26u
 
 * stage 3
 XCC3 a3 RFIN cap_cmim w=32u l=32u
-XD5 a3 a3 o2 a3 sg13_lv_pmos w=60u l=0.13u ng=12
-XD6 o3 o3 a3 o3 sg13_lv_pmos w=60u l=0.13u ng=12
+XD5 a3 a3 o2 a3 sg13_lv_pmos w=60u l=0.13u ng=6
+XD6 o3 o3 a3 o3 sg13_lv_pmos w=60u l=0.13u ng=6
 XCH3 o3 VSS cap_cmim w=26u l=26u
 
 * stage 4
 XCC4 a4 RFIN cap_cmim w=32u l=32u
-XD7 a4 a4 o3 a4 sg13_lv_pmos w=60u l=0.13u ng=12
-XD8 VRECT VRECT a4 VRECT sg13_lv_pmos w=60u l=0.13u ng=12
+XD7 a4 a4 o3 a4 sg13_lv_pmos w=60u l=0.13u ng=6
+XD8 VRECT VRECT a4 VRECT sg13_lv_pmos w=60u l=0.13u ng=6
 * 20 pF reservoir, so the pump's clock-rate draw moves VRECT by tens of mV
 * Three units of 66.5 um, each under the 5,625 um2 that one MIM may have.
 XCH4A VRECT VSS cap_cmim w=66.5u l=66.5u

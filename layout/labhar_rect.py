@@ -12,7 +12,7 @@ import gdstk
 # device sizes, as in ip/labhar_rect.spice
 DIODE_W = 60.0
 DIODE_L = 0.13
-DIODE_FINGERS = 12
+DIODE_FINGERS = 6
 COUPLING_SIDE = 32.0
 HOLD_SIDE = 26.0
 RESERVOIR_SIDE = 66.5
@@ -414,7 +414,7 @@ def draw(shapes):
     res_top = res_y + RESERVOIR_SIDE
     hold_y = res_top + 6.0
     diode_y = hold_y + HOLD_SIDE + 10.0
-    coupling_y = diode_y + 15.0
+    coupling_y = diode_y + diode.height + 10.0
     stages = 4
 
     # reservoir, bottom plates joined on VSS
