@@ -100,7 +100,7 @@ their schematics.
 Parameter              Deck and settings                   Run                                       Fit
 =====================  ==================================  ========================================  ==========================
 V_th, R_th             ``rect.sp``, v_held 0.6 and 0.9     labhar_rect at -3 dBm through the         line through the currents
-                                                           L-match, 450 ns, average over one 200 ns  at the two levels
+                                                           L-match, 350 ns, average over one 200 ns  at the two levels
                                                            beat
 C_rect                 ``limiter.sp``                      labhar_rect with no RF, VRECT stepped     charge of the step
                                                            0.6 to 0.7 V in 10 ns
@@ -335,7 +335,8 @@ The 2 uA stands for the MCU's leakage with its clocks stopped, the same
 figure that the osc testbench uses for the first power-up. The reset must release, and
 the node must then pass 2.1 V (the store row's level) with the MCU running
 before the reset asserts again. A release that falls back cycles the reset,
-and the model looks for a lasting one until its 10 ms limit. A run that ends
+and the model looks for a lasting one until its 5 ms limit (10 ms before this
+revision). A run that ends
 there without one prints the level that the node reached and the run's
 length as ``t_release_us``, a lower bound that fails the row. The release
 time is printed as ``t_release_us`` and held by the project row

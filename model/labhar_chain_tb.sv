@@ -9,8 +9,8 @@ module labhar_chain_tb;
   localparam real MCU_RESET_UA = 2.0;
   localparam real HOLD_SETTLE_US = 20.0;
   localparam real HOLD_AVERAGE_US = 50.0;
-  // more than twice the release row's bound, so a run that ends here fails it
-  localparam real CHARGE_LIMIT_US = 10000.0;
+  // past the release row's bound of 4160 us, so a run that ends here fails it
+  localparam real CHARGE_LIMIT_US = 5000.0;
   localparam real TRACE_US = 5.0;
 
   reg hold;

@@ -28,11 +28,11 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 + v(xcore.xldo.gate)=1.47 v(xcore.xldo.fb)=0.6 v(xcore.xldo.tail)=0.42 v(xcore.xldo.mirror)=1.345
 + v(xcore.xldo.drain_ref)=0.63 v(xcore.xldo.drain_fb)=0.63
 
-* The bench averages over whole bursts of the enable from 1 to 2 us.
+* The bench averages over whole bursts of the enable from 0.75 to 1.5 us.
 .control
 set num_threads=1
 save v(xcore.VRECT) v(xcore.xosc.en) v(xcore.CLK) v(VRAIL) v(NRST) i(Vhold)
-tran 50p 2u 0 50p
+tran 50p 1.5u 0 50p
 wrdata reference.dat v(xcore.VRECT) v(xcore.xosc.en) v(xcore.CLK) v(VRAIL) v(NRST) i(Vhold)
 echo "reference_done = 1"
 .endc

@@ -15,6 +15,17 @@ those benches ran 52 to 71% faster. With the whole core, osc at three
 corners, store at three corners, model at tt (13.39%), idle and frontend at
 tt gave the same figures as the tree. The chain bench at ff_hot then stopped
 in its operating point (transient operating point, time step too small), so
-the harvest, rail and ripple rows had no figure there. There was no time left
-to give the chain's start the node sets that the store bench uses, and the
-tree stays in ``ip/labhar_ldo.spice`` until that run passes.
+the harvest, rail and ripple rows had no figure there.
+
+Second attempt: the same divider, with the chain's start given node sets on
+the rail, the bias lines and the LDO's inner nodes (``benches/chain.inc``),
+at the values that the tree's chain start reaches at ff_hot. A deck of the
+chain's start alone (its first 0.2 ns, printing the nodes at t = 0) with the
+12-finger rectifier reproduced the stop with the divider and no node sets at
+ff_hot, and with node sets it landed on the tree's point: rail 1.2007 V
+against 1.1999 V, pass gate 1.2977 V against 1.2977 V. At tt and ss_cold
+the divider landed on the same point with and without node sets. ``signoff
+sim`` of the chain at ff_hot with the divider then ran whole and gave a
+storage rise of 1.613 mV, as the tree, and a rail error of 0.21%. The
+divider is now in ``ip/labhar_ldo.spice``, and the README (This revision)
+gives the whole CI run with it.
