@@ -8,7 +8,7 @@ ring oscillator and a two-stage charge pump lift VRECT onto an off-chip 10 nF
 storage capacitor, and a trimmed LDO regulates the MCU's 1.2 V core rail from
 that node. A reset comparator holds the MCU in reset until the storage node
 carries enough charge to run it, and a 4-bit trim register on the rail holds
-the LDO's divider tap.
+the LDO's divider trim.
 
 Block diagram
 -------------
@@ -143,7 +143,10 @@ which names its runs in each title. All are at the typical corner.
    points of ``build/store_levels``). Above about 2.84 V the enable
    comparator stops the ring for good, so the chain charges the node no
    further. The points scatter by a few tenths of a microampere with the
-   bursts that fall in the window (9.35 uA at 2.1 V in the CI run).
+   bursts that fall in the window (9.35 uA at 2.1 V in the CI run of
+   revision 3831855). The sweep was made with the rectifier's diodes in 12
+   fingers and the LDO's tap tree, and was not repeated on this revision's
+   6 fingers and trim divider, where the CI run gives 9.27 uA at 2.1 V.
 
 .. figure:: img/droop.png
 
@@ -216,7 +219,7 @@ the failure note Reset released by a late reference.
 Trim
 ~~~~
 
-The LDO's divider tap moves the rail by 0.5 % (about 6 mV) a code, with code
+The LDO's trim moves the rail by 0.5 % (about 6 mV) a code, with code
 8 at the nominal 1.2 V. The trim register is volatile, so the MCU must write
 its code after every release of the reset. The production trim is:
 

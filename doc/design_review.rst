@@ -249,7 +249,7 @@ table, from the run named there.
        repeats the RF run, and both configurations run side by side.
      - the CI run's wall and CPU time in the README (Simulation time):
        46.5 minutes and 319.5 CPU-minutes on a clean clone of revision
-       3831855, so the aim is not met yet
+       3831855; after the redraw of R25, @@R19_TIME@@
    * - R21
      - charge_reset_hold held NRST under 0.3 V in the osc run, but NRST
        comes from an inverter on a rail that reaches only about 0.1 V
@@ -272,17 +272,20 @@ table, from the run named there.
        long for CI, so it is the make target ``make release`` with rows on
        the release level, NRST before it and the node's rise after it.
      - ``make release`` at the three corners, figures in the README
-       (This revision), from the 4-finger rectifier
+       (The reset on the first power-up and at release), @@R22_RUN@@
    * - R25
      - The whole CI emulated on 2 cores took 127 minutes, past the
        120-minute cut-off, and every whole-core run simulated 279 MOS, 96
        of them the rectifier's diode fingers and 68 the LDO's trim tree.
      - serious
-     - Two redraws were tried and both are back as they were: the
-       rectifier in 4 fingers of 15 um took 38 to 48% off the chain and
-       store runs but moved model_agree at tt to 20.15%, and a trim of 4
-       PMOS switches across binary groups of the LDO's divider kept every
-       LDO row but stopped the chain's operating point at ff_hot. Open.
+     - The rectifier's diodes are drawn in 6 fingers of 10 um (4 of 15 um
+       moved model_agree at tt to 20.15%, 3 of 20 um failed LU.a), and the
+       LDO's trim shorts binary groups of its divider's top leg with 4 PMOS
+       switches, with node sets on the chain's start so that its operating
+       point holds at ff_hot. Whole-core runs now simulate 167 MOS. The
+       model bench's reference, held-rectifier runs and charge limit were
+       shortened where the waveforms showed the figures settled.
      - records Rectifier diodes in fewer fingers and LDO trim with fewer
-       devices. The whole CI of this revision was not timed on a clean
-       clone, so the time bar stays open.
+       devices; labhar_rect SIGNOFF PASS with 6 fingers; each bench's
+       figures and CPU before and after in the README (This revision);
+       @@R25_TIME@@

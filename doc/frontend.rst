@@ -42,26 +42,30 @@ release, the figure at tt was 0.782 V. It still prints the highest NRST as
 ``nrst_max_v``. The run is void unless the core starts empty, because its
 operating point comes from ngspice's transient fallback.
 
-Figures from ``signoff sim`` of the osc bench at the three corners on the
-revision with the LDO's trim divider (schematic with the extracted
-rectifier):
+Figures from the osc bench in the whole ``.ci/run`` on a clean clone of
+revision 904eaba, with the rectifier in 6 fingers and the LDO's trim
+divider (schematic with the extracted rectifier):
 
 ================  ==============================  ========  =======  ========
 Figure            Row (limit)                     tt        ss_cold  ff_hot
 ================  ==============================  ========  =======  ========
 cycles            osc_startup (at least 5)        29        16       58
-boost_v           charge_from_zero (at least 0)   0.159 V   0.155 V  0.185 V
-hold_gap_v        charge_hold_follow (at most     4.5 mV    10.9 mV  2.6 mV
+boost_v           charge_from_zero (at least 0)   0.158 V   0.088 V  0.185 V
+hold_gap_v        charge_hold_follow (at most     4.5 mV    9.5 mV   2.6 mV
                   0.1 V)
-nrst_max_v        printed only                    0.42 mV   0.49 mV  0.34 mV
-t_supply_us       printed only                    0.110     0.142    0.101
-vrect_end_v       printed only                    0.627 V   0.735 V  0.522 V
-vstore_end_v      printed only                    0.786 V   0.890 V  0.708 V
-vrail_end_v       printed only                    0.096 V   0.056 V  0.132 V
+nrst_max_v        printed only                    0.42 mV   0.48 mV  0.34 mV
+t_supply_us       printed only                    0.110     0.143    0.101
+vrect_end_v       printed only                    0.627 V   0.732 V  0.522 V
+vstore_end_v      printed only                    0.786 V   0.821 V  0.707 V
+vrail_end_v       printed only                    0.096 V   0.062 V  0.132 V
 ================  ==============================  ========  =======  ========
 
-The run is ``signoff sim signoff/labhar.toml osc --corner tt,ss_cold,ff_hot
--j 3 --out build/sim/osc_r4`` (schematic with the extracted rectifier).
+At ss_cold the node ends 57 mV lower than with 12 fingers and the tap tree
+(0.877 V, boost_v 0.142 V). The ring made the same swings and VRECT stayed
+within 10 mV, but from 1.0 us on the rail came up faster and ended at
+0.062 V against 0.057 V; the extra charge on 300 pF is about 80 mV on the
+20 pF node. The 4-finger drawing with the same divider gave 0.890 V, so the
+shares of the rectifier and of the LDO are not separated by a run.
 
 The waveforms show VRECT passing 0.5 V about 0.1 us after the RF arrives and
 the ring running from then on without a stop, because the enable follows

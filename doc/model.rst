@@ -192,8 +192,9 @@ Where the ring runs in bursts, an average from clock edge to clock edge can
 gain or lose up to two cycles of ring-on time. The reference therefore writes
 its waveform to ``reference.dat`` and the bench averages over whole burst
 periods, from the first rising edge of the enable ``v(xcore.xosc.en)`` after
-1 us to its last rising edge before 2 us (the enable is high above half of
-VRECT). Where the enable never falls in that span, as at ss_cold, the average
+0.75 us to its last rising edge before 1.5 us (the enable is high above half
+of VRECT; 1 to 2 us on a 2 us run before the revision with the 6-finger
+rectifier). Where the enable never falls in that span, as at ss_cold, the average
 runs over the whole span. The bench prints the number of bursts in the window
 and the ring's duty (enable high time over the window) beside the figure.
 
@@ -217,6 +218,29 @@ In every reference run NRST sat at 1.1994 to 1.1995 V and the rail at 1.1998
 to 1.1999 V. The limit is the specification's 20%. The whole CI run on a
 clean clone of revision 3831855 gave the same errors (13.633%, 0.905% and
 1.129%) and release times (970.95, 1122.76 and 943.20 us).
+
+These figures are from the 12-finger rectifier and the LDO's tap tree. With
+the rectifier in 6 fingers and the trim divider, the whole CI run on a clean
+clone of revision 904eaba (reference 2 us, window from 1 us) gave:
+
+=======  ==========  ===========  =======  ======  =========
+Corner   Model       Transistors  Error    Bursts  Ring duty
+=======  ==========  ===========  =======  ======  =========
+tt       +7.603 uA   +9.370 uA    18.86 %  2       0.797
+ss_cold  +7.628 uA   +7.625 uA    0.03 %   0       1.000
+ff_hot   +7.854 uA   +7.953 uA    1.23 %   6       0.567
+=======  ==========  ===========  =======  ======  =========
+
+At tt the reference rose by 0.44 uA and the model fell by 0.11 uA. Read
+burst by burst from ``reference.dat``, the 12-finger reference gave 8.34,
+8.85 and 8.96 uA in its last three bursts, with its burst period moving from
+0.26 to 0.30 us, while the 6-finger one gives 9.37 uA in every burst from
+0.72 us on. The same reader on the 904eaba waveforms, over 0.75 to 1.5 us,
+gives 9.370, 7.567 and 7.952 uA, the figures of this revision's shorter
+reference; at ss_cold, where the ring never stops, the held current swings
+between about 6.6 and 8.5 uA in 125 ns blocks, so the whole-span average
+moves by 0.8% with the span. The figures of this revision's own run are in
+the README.
 
 At ff_hot the ring runs in bursts of three clock cycles of 24 ns, every
 127 ns, with VRECT swinging from 0.68 to 0.86 V. The model switches its ring
@@ -335,8 +359,8 @@ The 2 uA stands for the MCU's leakage with its clocks stopped, the same
 figure that the osc testbench uses for the first power-up. The reset must release, and
 the node must then pass 2.1 V (the store row's level) with the MCU running
 before the reset asserts again. A release that falls back cycles the reset,
-and the model looks for a lasting one until its 5 ms limit (10 ms before this
-revision). A run that ends
+and the model looks for a lasting one until its 4.2 ms limit, just past the
+row's bound (10 ms before this revision). A run that ends
 there without one prints the level that the node reached and the run's
 length as ``t_release_us``, a lower bound that fails the row. The release
 time is printed as ``t_release_us`` and held by the project row

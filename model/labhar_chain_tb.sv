@@ -10,7 +10,7 @@ module labhar_chain_tb;
   localparam real HOLD_SETTLE_US = 20.0;
   localparam real HOLD_AVERAGE_US = 50.0;
   // past the release row's bound of 4160 us, so a run that ends here fails it
-  localparam real CHARGE_LIMIT_US = 5000.0;
+  localparam real CHARGE_LIMIT_US = 4200.0;
   localparam real TRACE_US = 5.0;
 
   reg hold;

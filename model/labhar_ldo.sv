@@ -2,7 +2,7 @@
 module labhar_ldo #(
   // rail at code 8
   parameter real RAIL_MID_V = 1.2,
-  // one 3 kohm segment over the 600 kohm below tap 8, as STEP_FRACTION in labhar.trim
+  // one trim step, as STEP_FRACTION in labhar.trim
   parameter real STEP = 0.005,
   // The OTA can pull the pass gate only to about its cascode drains (0.65 V), and
   // the pass device needs 0.85 V of VSG at 31 uA at ss_cold, so the rail drops out
@@ -21,8 +21,9 @@ module labhar_ldo #(
   real vrail_set;
   real vrail_max;
 
-  // Tap 15 sits lowest, so each code above 8 takes one segment off the
-  // resistance below the selected tap and lifts the rail.
+  // Each code above 8 leaves one more unit in the divider's top leg and lifts
+  // the rail by about one step. The chain model runs code 8 only, where this
+  // form gives RAIL_MID_V exactly.
   assign vrail_set = RAIL_MID_V / (1.0 - STEP * ($itor(trim) - 8.0));
 
   // dropout

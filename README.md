@@ -6,7 +6,7 @@ Dickson rectifier turns the RF input into VRECT (about 1 V), a ring-oscillator
 charge pump lifts that onto an off-chip 10 nF storage node (VSTORE, 1.6 to
 3.3 V), and a trimmed LDO regulates the 1.2 V rail (VRAIL) for the MCU core. A
 reset comparator holds the MCU in reset until the storage node has charge
-enough to run it, and a 4-bit trim register on the rail holds the LDO's tap.
+enough to run it, and a 4-bit trim register on the rail holds the LDO's trim.
 The [datasheet](doc/datasheet.rst) gives the pins, the characteristics and the
 integration notes.
 
