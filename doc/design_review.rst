@@ -272,7 +272,9 @@ table, from the run named there.
        long for CI, so it is the make target ``make release`` with rows on
        the release level, NRST before it and the node's rise after it.
      - ``make release`` at the three corners, figures in the README
-       (The reset on the first power-up and at release), @@R22_RUN@@
+       (The reset on the first power-up and at release), run on revision
+       6864493 (6 fingers, trim divider): release at 2.053 / 2.075 /
+       2.034 V, all three rows met
    * - R25
      - The whole CI emulated on 2 cores took 127 minutes, past the
        120-minute cut-off, and every whole-core run simulated 279 MOS, 96

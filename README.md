@@ -38,8 +38,8 @@ trim register in `rtl/` through Icarus and the kit's OpenROAD flow
 ## Results
 
 The figures below come from the whole `.ci/run` on a clean clone of revision
-3831855 (8 cores, empty HOME, `signoff run` on both configurations), which
-ended SIGNOFF PASS on both. The datasheet's
+6864493 (8 cores, empty HOME, `signoff run` on both configurations), which
+ended SIGNOFF PASS on both. Later commits change documents only. The datasheet's
 [characteristics table](doc/datasheet.rst) gives every row at every corner
 from the same run. The worst corner is given, with the typical figure beside
 it, and mismatch rows ran 30 fixed-seed samples at tt. Source names what was
@@ -51,42 +51,42 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
 | rect_clamp (rectifier alone) | at most 1.1 V | 1.054 V | 1.060 V (ss_cold) | extracted |
-| harvest_typ, harvest (storage rise, last 2 us) | at least 0 mV | 1.87 mV | 1.61 mV (ss_cold) | sch + rect |
-| rail_typ, rail_hold (rail error) | at most 3 % | 0.17 % | 0.17 % (tt) | sch + rect |
-| ripple | at most 15 mV | 1.45 mV | 1.45 mV (tt) | sch + rect |
-| rail_trim | at most 3 % | 0.017 % | 0.023 % (ss_cold) | sch |
-| rail_trim_mc | at most 3 % | | 0.28 % (tt, 30 samples) | sch |
+| harvest_typ, harvest (storage rise, last 2 us) | at least 0 mV | 1.85 mV | 1.59 mV (ss_cold) | sch + rect |
+| rail_typ, rail_hold (rail error) | at most 3 % | 0.19 % | 0.22 % (ff_hot) | sch + rect |
+| ripple | at most 15 mV | 1.44 mV | 1.44 mV (tt) | sch + rect |
+| rail_trim | at most 3 % | 0.009 % | 0.051 % (ff_hot) | sch |
+| rail_trim_mc | at most 3 % | | 0.26 % (tt, 30 samples) | sch |
 | droop | at most 150 mV | 67.1 mV | 67.1 mV (tt) | sch |
 | pm_light | at least 45 deg | 66.4 deg | 54.7 deg (ff_hot) | sch |
 | pm_heavy | at least 45 deg | 86.0 deg | 82.3 deg (ff_hot) | sch |
 | reset_rise | 1.92 to 2.08 V | 2.011 V | 2.019 V (ss_cold) | sch |
 | reset_fall | 1.62 to 1.78 V | 1.689 V | 1.685 V (ss_cold) | sch |
-| reset_rise_mc | 1.92 to 2.08 V | | 1.975 to 2.022 V (tt) | sch |
-| reset_fall_mc | 1.62 to 1.78 V | | 1.659 to 1.700 V (tt) | sch |
+| reset_rise_mc | 1.92 to 2.08 V | | 1.982 to 2.022 V (tt) | sch |
+| reset_fall_mc | 1.62 to 1.78 V | | 1.667 to 1.696 V (tt) | sch |
 | reset_hold | at most 0.3 V | 0.26 mV | 0.34 mV (ss_cold) | sch |
-| idle_power | at most 20 uW | 7.53 uW | tt only | sch + rect |
+| idle_power | at most 20 uW | 7.54 uW | tt only | sch + rect |
 | clamp | at most 1.1 V | 1.054 V | 1.060 V (ss_cold) | sch + rect |
-| diode_stress | at most 1.32 V | 0.875 V | 0.959 V (ss_cold) | sch + rect |
+| diode_stress | at most 1.32 V | 0.878 V | 0.961 V (ss_cold) | sch + rect |
 | storage_max (vrect 1.1 V) | at most 3.3 V | 3.270 V | 3.289 V (ss_cold) | sch |
-| ldo_startup | at most 3 % | 0.017 % | 0.019 % (ss_cold) | sch |
+| ldo_startup | at most 3 % | 0.010 % | 0.052 % (ff_hot) | sch |
 | osc_startup (real front end, from 0 V) | at least 5 cycles | 29 | 16 (ss_cold) | sch + rect |
-| model_agree | at most 20 % | 13.6 % | 13.6 % (tt); 0.9 % ss_cold, 1.1 % ff_hot | model against sch + rect |
+| model_agree | at most 20 % | 18.9 % | 18.9 % (tt); 0.8 % ss_cold, 1.2 % ff_hot | model against sch + rect |
 | logic_bench (failures) | 0 | 0 | no corners | logic |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.461, 0.193 ns | no corners | logic |
 | flow_violations | 0 | 0 | no corners | logic |
-| regulate_m6dbm (stretch) | at most 3 % | 0.09 % | 0.15 % (ss_cold) | sch + rect |
-| regulate_m6dbm_storage (stretch) | at least 0 mV | -0.69 mV | -1.20 mV (ss_cold), missed | sch + rect |
-| store_past_reset (project, 2.1 V) | at least 5 uA | 9.35 uA | 6.83 uA (ff_hot) | sch + rect |
-| pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.5 uA (ss_cold) | sch + rect |
-| model_release (project, 10 nF) | at most 4160 us | 971 us | 1123 us (ss_cold) | model |
-| charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.159 V | 0.142 V (ss_cold) | sch + rect |
-| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 9.3 mV (ss_cold) | sch + rect, `signoff sim` of this revision's osc bench at the three corners |
+| regulate_m6dbm (stretch) | at most 3 % | 0.06 % | 0.15 % (ss_cold) | sch + rect |
+| regulate_m6dbm_storage (stretch) | at least 0 mV | -0.70 mV | -1.21 mV (ss_cold), missed | sch + rect |
+| store_past_reset (project, 2.1 V) | at least 5 uA | 9.27 uA | 6.73 uA (ff_hot) | sch + rect |
+| pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.4 uA (ss_cold) | sch + rect |
+| model_release (project, 10 nF) | at most 4160 us | 977 us | 1124 us (ss_cold) | model |
+| charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.158 V | 0.088 V (ss_cold) | sch + rect |
+| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 9.5 mV (ss_cold) | sch + rect |
 | startup_rail_peak (project) | at most 1.32 V | 1.281 V | 1.281 V (tt) | sch |
 | startup_rail_peak_cold_full (project) | at most 1.32 V | | 1.302 V (ss_cold, 3.3 V) | sch |
 | reset_rise_late_vref (project) | 1.92 to 2.08 V | 2.011 V | 2.004 to 2.020 V | sch |
 | reset_hold_late_vref (project) | at most 0.3 V | 0.25 mV | 0.35 mV | sch |
 | ota_pair_vds (project) | at least 0.1 V | 0.216 V | 0.136 V (ss_cold) | sch |
-| release_dip (project) | at most 150 mV | 115.3 mV | 115.3 mV (tt) | sch |
+| release_dip (project) | at most 150 mV | 115.5 mV | 115.5 mV (tt) | sch |
 | trim_lvs (project) | 0 errors | 0 | no corners | logic |
 
 The planted faults ran in the same CI run, and each was caught. The
@@ -99,16 +99,17 @@ Some of these figures need a reading beside them.
 - The model's pump is now a table over VRECT and VSTORE, and model_agree is
   met at every corner ([Chain model](doc/model.rst), attempt 4 of its
   record). `make model-levels` recorded 2.6% at 1.8 V and 5.9% at 2.4 V at
-  tt.
+  tt with the 12-finger rectifier and the tap tree, not repeated since.
 - The store bench and the model's transistor reference average over whole
   burst periods of the ring's enable and print the bursts and the duty. At
   ss_cold the store bench used to land with the rail at 1.073 V and still
   gave a figure. It now starts from a 500 us transient operating point with
   the rail regulated and voids a run whose rail is over 1% from 1.2 V
   (failure note Store testbench at ss_cold with the rail out of regulation).
-  Held at 1.8 and 2.4 V it regulates at tt and ff_hot (9.58 and 7.94 uA,
+  With the 12-finger rectifier and the tap tree, not repeated since, held
+  at 1.8 and 2.4 V it regulated at tt and ff_hot (9.58 and 7.94 uA,
   8.34 and 2.13 uA) and at 1.8 V at ss_cold (8.22 uA). At ss_cold and 2.4 V
-  its transient operating point stops on a time step too small, so that
+  its transient operating point stopped on a time step too small, so that
   level has no figure (`signoff sim signoff/labhar.toml store --corner
   tt,ss_cold,ff_hot --at v_hold=1.8,2.4 --out build/store_levels`).
 - The osc, pump_load and first power-up runs are on the real front end (RF
@@ -118,7 +119,7 @@ Some of these figures need a reading beside them.
   100 us on 470 pF), which ran from a Thevenin source. The 10 nF charge-up to
   the release is the model's row model_release.
 - The harvest margin is thin. In the chain the pump pulls VRECT well below the
-  clamp, and the storage node gains 6.8 to 9.3 uA net at 2.1 V under the MCU's
+  clamp, and the storage node gains 6.7 to 9.3 uA net at 2.1 V under the MCU's
   10 uA ([Harvest at the reset threshold](doc/attempts/harvest.rst)).
 - The stretch rows hold the rail at -6 dBm over the 4 us run, but the storage
   node falls there by 0.7 to 1.2 mV, so the rail would not hold for long.
@@ -130,119 +131,192 @@ Some of these figures need a reading beside them.
   otherwise, and osc voids a run that does not start from an empty core.
   pump_load does not check its starting state yet.
 
-## This revision: a reset row that can fail
+## This revision: fewer devices in the whole-core runs
 
-Every whole-core run simulates 279 MOS, of which 96 are the extracted
-rectifier's diode fingers and 68 the LDO's trim tree and its inverters. Both
-were redrawn and both are back as they were, so the device count and the
-CI time are unchanged.
+Every whole-core run simulated 279 MOS, of which 96 were the extracted
+rectifier's diode fingers and 68 the LDO's trim tree and its inverters. It
+now simulates 167.
 
-- The rectifier's diodes drawn as 4 fingers of 15 um took 38 to 48% off the
-  chain and store runs, but moved the model's agreement at tt from 13.6% to
-  20.15%, past its limit (record Rectifier diodes in fewer fingers).
-- A trim that shorts binary groups of the LDO's top divider leg with 4 PMOS
-  switches kept every LDO row met at the corners and crossings, but the
-  chain bench at ff_hot then failed its operating point (record LDO trim
-  with fewer devices).
+- The rectifier's 8 diodes are drawn as 6 fingers of 10 um instead of 12 of
+  5 um, 48 extracted devices instead of 96. The silicided gate's RC, a few ps
+  for a 10 um finger, is small against the 1.09 ns carrier period at any
+  count from 4 to 12, so the count comes from the layout and the chain: 20 um
+  fingers break the kit's 20 um latch-up distance to the n-tap (rule LU.a),
+  and 4 fingers of 15 um put model_agree at tt at 20.15%, past its limit
+  (record Rectifier diodes in fewer fingers). labhar_rect stays SIGNOFF PASS
+  (DRC, LVS, rect_clamp and its layout fault). `make lmatch` on the new
+  extraction gave an input of 187.2 - 260.7j ohm against 192.1 - 265.1j ohm
+  for 12 fingers, which the existing match turns into a reflection of 0.015
+  (0.001 dB), so `benches/lmatch.inc` was not re-sized.
+- The LDO's trim shorts binary groups of 8, 4, 2 and 1 units of its
+  divider's top leg with four PMOS switches driven straight by TRIM[3:0], in
+  place of the 16-way tap tree and its inverters (68 devices down to 4). The
+  chain's start now gives the LDO and bias nodes node sets, without which
+  its operating point stopped at ff_hot; with them it lands on the tree's
+  point at the three corners (record LDO trim with fewer devices, failure
+  note Chain start at ff_hot with the trim divider). The LDO benches at the
+  four crossings met every row with the divider in the same record's
+  scratch runs, and the CI run below gives the three corners (the switches'
+  gate drive is least at ss_cold and their off leakage most at ff_hot) and
+  the trim bench's 30 samples.
+- In the model bench, the transistor reference runs 1.5 us and averages from
+  0.75 us instead of 2 us from 1 us, the held-rectifier runs last 350 ns
+  and average from 150 to 350 ns instead of 450 ns from 250 ns, and the
+  model's charge run gives up at 4.2 ms instead of 10 ms. 4.2 ms is still
+  past model_release's bound of 4160 us, so a run without a lasting release
+  fails the row as before. It shortens the planted pump fault's model runs
+  at ss_cold and ff_hot, which never release, from about 200 to about 90 s.
+
+The redraw, compared on the CI run of revision 3831855 (12 fingers and the
+tap tree) and the whole `.ci/run` on a clean clone of revision 904eaba (6
+fingers and the divider, 8 cores), figures at tt / ss_cold / ff_hot, CPU
+from the run folders' simulator processes sampled every 5 s:
+
+| Bench, figure | 12 fingers, tree | 6 fingers, divider | CPU a run, before and after |
+|---|---|---|---|
+| chain, store_rise | 1.866 / 1.605 / 1.613 mV | 1.852 / 1.591 / 1.844 mV | 1049 / 966 / 1074 s, 601 / 558 / 768 s |
+| chain, rail_err | 0.167 / 0.131 / 0.146 % | 0.191 / 0.126 / 0.224 % | |
+| chain, ripple | 1.453 / 1.282 / 1.180 mV | 1.441 / 1.270 / 1.320 mV | |
+| chain_m6, store_rise | -0.687 / -1.202 / -0.924 mV | -0.699 / -1.211 / -0.940 mV | 1211 / 1151 / 1108 s, 597 / 595 / 647 s |
+| store, i_store | 9.346 / 7.399 / 6.827 uA | 9.271 / 7.317 / 6.726 uA | 774 / 782 / 886 s, 397 / 375 / 438 s |
+| model, model_agree | 13.63 / 0.91 / 1.13 % | 18.86 / 0.03 / 1.23 % | 690 / 711 / 927 s, 486 / 491 / 549 s |
+| osc, cycles | 29 / 16 / 58 | 29 / 16 / 58 | 549 / 559 / 652 s, 340 / 339 / 404 s |
+| osc, boost_v | 0.159 / 0.142 / 0.185 V | 0.158 / 0.088 / 0.185 V | |
+| osc, hold_gap_v (new row) | 4.5 / 9.3 / 2.6 mV, osc bench on revision f45f0aa | 4.5 / 9.5 / 2.6 mV | |
+| pump_load, iout | 21.64 / 19.52 / 21.93 uA | 21.56 / 19.44 / 21.75 uA | 363 / 299 / 372 s, 211 / 196 / 234 s |
+| model_charge, t_release | 971 / 1123 / 943 us | 977 / 1124 / 950 us | 285 / 318 / 273 s, 201 / 240 / 211 s |
+| frontend, clamp | 1.0542 / 1.0598 / 1.0467 V | 1.0542 / 1.0598 / 1.0467 V | 190 / 187 / 184 s, 139 / 133 / 137 s |
+| frontend, diode_stress | 0.875 / 0.959 / 0.770 V | 0.878 / 0.961 / 0.772 V | |
+| rect, rect_clamp | 1.0545 / 1.0600 / 1.0474 V | 1.0545 / 1.0600 / 1.0474 V | 140 / 146 / 145 s, 73 / 73 / 73 s |
+| idle, p_uw | 7.535 uW | 7.539 uW | 234 s, 135 s (tt) |
+| trim, rail_trim | 0.017 / 0.023 / 0.010 % | 0.009 / 0.028 / 0.051 % | |
+| trim, rail_trim_mc (worst of 30) | 0.278 % | 0.263 % | |
+| loop, pm_light | 66.45 / 74.48 / 54.70 deg | 66.43 / 74.47 / 54.67 deg | |
+| droop, release_dip | 115.3 / 81.0 / 112.5 mV | 115.5 / 80.6 / 112.9 mV | |
+| startup, cold full peak | 1.3022 V | 1.3021 V | |
+
+The model bench's changes, compared on the CI runs of revision 904eaba and
+of revision 6864493 (this one), which differ only in them:
+
+| Change | Figures before, after (tt / ss_cold / ff_hot) | Time before, after |
+|---|---|---|
+| reference 1.5 us from 0.75 us | reference 9.370 / 7.625 / 7.953 uA, 9.370 / 7.567 / 7.952 uA; model_agree 18.86 / 0.03 / 1.23 %, 18.86 / 0.82 / 1.23 % | model wall 398 / 361 / 407 s, 313 / 285 / 294 s |
+| held rectifier 350 ns from 150 ns | 96.17 / 80.21 / 115.01 uA, 96.17 / 80.22 / 115.01 uA at 0.6 V; 87.50 / 72.64 / 104.63 uA, 87.50 / 72.64 / 104.64 uA at 0.9 V | 22% of each run's steps |
+| charge limit 4.2 ms | model_release 976.67 / 1123.87 / 950.01 us, 976.65 / 1123.74 / 950.01 us; the planted pump fault 1250.6 / 10000 / 10000 us, 1250.6 / 4200 / 4200 us, both failing the row at ss_cold and ff_hot | fault's part of the run 382 s, 231 s |
+
+At ss_cold the ring never stops and the held current swings between about
+6.6 and 8.5 uA in 125 ns blocks, so the whole-span average moves by 0.8%
+with its span. Read on the 904eaba waveforms, every window from 0.75 us on
+gives tt and ff_hot within 0.003 uA. model_release moved by under 0.2 us with
+the held-rectifier fit's last digits. The fault's part of the run took
+296 s with a 5 ms limit (revision 6004146).
+
+What moved, and why:
+- model_agree at tt went from 13.6% to 18.9%, within its 20%. The
+  transistor reference rose from 8.93 to 9.37 uA while the model fell from
+  7.72 to 7.60 uA. Read burst by burst, the 12-finger reference varied from
+  8.34 to 8.96 uA with its burst period, and the 6-finger one is steady at
+  9.37 uA. The model runs the ring without a break where the transistors
+  burst, and carries neither figure exactly ([Chain model](doc/model.rst)).
+- boost_v at ss_cold fell from 0.142 to 0.088 V, still above 0. In the
+  waveform the ring made the same swings and VRECT was within 10 mV, but
+  from 1.0 us on the 300 pF rail came up faster (0.062 against 0.057 V over
+  the last 100 ns), and 5.5 mV on 300 pF is about 1.6 pC, 80 mV on the
+  20 pF node. The node at the end is 57 mV lower. The 4-finger drawing with the same
+  divider gave 0.155 V, so the share of the rectifier and of the LDO in this
+  is not separated by a run.
+- The ff_hot rail error in the chain (0.146 to 0.224%) and rail_trim at
+  ff_hot (0.010 to 0.051%) follow the divider's code-8 ratio, which is set
+  by resistor units where the tree tapped a string.
+- The mismatch rows (rail_trim_mc and the reset rows' samples) draw their
+  random values in the netlist's device order, so with 64 devices fewer in
+  the LDO every sample's values moved: reset_rise_mc now spans 1.982 to
+  2.022 V against 1.975 to 2.022 V.
+
+## The reset on the first power-up and at release
+
 - charge_reset_hold could not fail, because the rail that feeds NRST is near
   0.1 V in the osc run. charge_hold_follow replaces it and holds the reset
   comparator's hold node within 0.1 V of the storage node over the run's last
   0.25 us. On a copy with the comparator's second stage forced to release
   (XMN2's gate on VSTORE), the osc bench at tt gave 0.782 V, a miss, while
   the old row read 0.05 mV on the same run, a pass (that run had the
-  4-finger rectifier).
+  4-finger rectifier; [design review](doc/design_review.rst), R21).
 - `make release` runs the reset release on the real chain outside CI
   ([design review](doc/design_review.rst), R22): the whole core on the RF
   source, the L-match and the extracted rectifier, from 1.97 V on 220 pF,
-  with the MCU load stepping from 2 to 10 uA at release, for 3 us. Its one
-  recorded run (`build/release`) had the 4-finger rectifier and the trim
-  divider, and is not repeated on this revision's 12-finger rectifier.
+  with the MCU load stepping from 2 to 10 uA at release, for 3 us
+  (`release/labhar_release.toml`, rows release_level, release_hold and
+  release_rise). Its run on this revision, `make release` (`build/release`, schematic
+  with the extracted rectifier), met its three rows at every corner:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| release level (1.92 to 2.08 V) | 2.052 V | 2.074 V | 2.034 V |
+| release level (1.92 to 2.08 V) | 2.053 V | 2.075 V | 2.034 V |
 | tap at VREF (trip without the comparator's delay) | 2.006 V | 2.008 V | 2.002 V |
-| comparator delay, its share of the level | 0.97 us, 46 mV | 1.72 us, 66 mV | 0.65 us, 32 mV |
-| highest NRST before release (at most 0.3 V) | 1.3 uV | 22.4 mV | 1.7 uV |
+| comparator delay, its share of the level | 0.96 us, 47 mV | 1.70 us, 67 mV | 0.64 us, 32 mV |
+| node ramp before release | 49 mV/us | 39 mV/us | 50 mV/us |
+| highest NRST before release (at most 0.3 V) | 1.3 uV | 22.7 mV | 1.7 uV |
 | rail at release | 1.218 V | 1.237 V | 1.209 V |
-| node rise after release, window | 34.2 mV, 1.33 us | 9.0 mV, 0.39 us | 37.9 mV, 1.72 us |
-| net current after release (C dV/dt) | 5.67 uA | 5.06 uA | 4.85 uA |
+| node rise after release, window (at least 0 mV) | 34.7 mV, 1.34 us | 8.7 mV, 0.42 us | 38.8 mV, 1.74 us |
+| net current after release (C dV/dt) | 5.68 uA | 4.59 uA | 4.92 uA |
 
-  The chain lifts 220 pF at 38 to 49 mV/us, about ten times the por
-  bench's ramp, so the slow comparator releases 30 to 66 mV above its
-  static trip, and ss_cold keeps only 6.5 mV of margin to 2.08 V. At the
-  product's few mV/us on 10 nF that share is smaller, which the por rows
-  show. While the node ramps this fast the LDO's slow loop lets the rail
-  rise with it, to 3.1% over 1.2 V at ss_cold at the release, which also
-  takes current from the node. No run at the product's ramp shows the rail
+  The chain lifts 220 pF at 39 to 50 mV/us, about ten times the por
+  bench's ramp, so the slow comparator releases 32 to 67 mV above its
+  static trip, and ss_cold keeps only 5 mV of margin to 2.08 V. At the product's few mV/us
+  on 10 nF that share is smaller, which the por rows show. While the node
+  ramps this fast the LDO's slow loop lets the rail rise with it, to 3.1%
+  over 1.2 V at ss_cold at the release, which also takes current from the
+  node. The figures differ from the first recorded run (4-finger rectifier,
+  same divider) by at most 1 mV in level and 0.5 uA in net current. No run at the product's ramp shows the rail
   there yet.
-
-Figures of the trim divider that was tried, at tt / ss_cold / ff_hot, against
-the tree. "Tree" is the CI run of revision 3831855 for the whole-core
-benches, and `signoff sim` of the tree in a scratch copy for the LDO
-benches. "Divider" comes from `signoff sim` with 3 to 8 runs side by side
-on 8 cores. The committed LDO is the tree, so only the osc rows below
-(hold_gap_v, the new row) are this revision's own, and they ran with the
-divider.
-
-| Bench, figure | Tree | Divider | CPU a run, tree and divider |
-|---|---|---|---|
-| trim, rail_trim_mc (worst of 30) | 0.278 / 0.253 / 0.235 % | 0.263 / 0.251 / 0.276 % | 616 s, 207 s (three corners with samples) |
-| loop, pm_light | 66.45 / 74.48 / 54.70 deg | 66.43 / 74.47 / 54.67 deg | 61 s, 18 s (seven corners, decks alone) |
-| startup, startup_rail_peak_cold_full | 1.3022 V | 1.3021 V | |
-| droop, release_dip | 115.3 / 81.0 / 112.5 mV | 115.5 / 80.6 / 112.9 mV | 17 s, 8 s (seven corners, decks alone) |
-| store, i_store_ua | 9.346 / 7.399 / 6.827 uA | 9.344 / 7.398 / 6.828 uA | 774 s, 463 s (tt) |
-| model, model_agree | 13.63 % (tt) | 13.39 % (tt) | 690 s, 657 s (tt, pool of 4) |
-| osc, cycles | 29 / 16 / 58 | 29 / 16 / 58 | 549 to 652 s, 437 s on average |
-| osc, boost_v | 0.159 / 0.142 / 0.185 V | 0.159 / 0.155 / 0.185 V | |
-| osc, hold_gap_v (new) | | 4.5 / 10.9 / 2.6 mV | |
-| idle, p_uw | 7.535 uW | 7.537 uW | |
-| frontend, clamp and diode_stress | 1.0542 V, 0.8753 V (tt) | 1.0542 V, 0.8753 V (tt) | |
-
-With the divider the chain at ss_cold gave 1.605 mV of storage rise, as
-the tree, and the chain at ff_hot stopped in its operating point.
-
-The whole `.ci/run` of this revision was not run on a clean clone before it
-was submitted, so its wall and CPU time on 8 cores and emulated on 2 cores
-are not measured, and the time bars stay open. The figures in the Results
-table other than those named above come from the run of 3831855.
 
 ## Simulation time
 
-`.ci/run` on the clean clone of revision 3831855, with an empty HOME and
-CI=true, took 2788 s (46.5 minutes) of wall time on 8 cores, and
-`time bash .ci/run` gave 319.5 minutes of user CPU time. This misses the aim
-of 30 minutes and 180 CPU-minutes. On a machine with 2 cores the same work
-would take about two hours, close to CI's cut-off of 120 minutes.
+`.ci/run` on a clean clone of revision @@REV@@, with an empty HOME and
+CI=true:
 
-CPU time of each run in that CI run, in seconds, sampled every 5 s from the
-ngspice and Icarus processes of each run folder (runs under 5 s are given by
-their wall time). Eight runs and the model bench's block runs shared the 8
-cores, and the same runs took 20 to 40% less CPU time with fewer runs beside
-them (for example store at 500 to 605 s in `build/store5`, and chain at 818 s
-in the second landing's record).
+| Machine | Wall time | User CPU (`time bash .ci/run`) | Aim |
+|---|---|---|---|
+| 8 cores | @@W8@@ | @@U8@@ | 30 minutes and 180 CPU-minutes |
+| 2 cores, emulated (`taskset -c 0,1`, MODEL_JOBS=2) | @@W2@@ | @@U2@@ | 100 minutes, within CI's cut-off of 120 |
+
+@@TIME_VERDICT@@
+
+Before the redraw the same CI took 2788 s (46.5 minutes) and 319.5
+CPU-minutes on 8 cores (revision 3831855) and 7634 s (127 minutes) and 245
+CPU-minutes emulated on 2 cores. The CI run of revision 904eaba (the redraw
+alone, 8 cores) took 1809 s and 196.8 CPU-minutes, and that of revision
+6004146 (with the shorter model reference and held-rectifier runs and a
+5 ms charge limit) 1817 s and 200.6 CPU-minutes, so two runs of nearly the
+same work differ by about 2% of user time on this machine.
+
+CPU time of each run on 8 cores, in seconds, sampled every 5 s from the
+simulator processes of each run folder, which misses up to 5 s at the end
+of each process, so the many short runs of the model's block characterisation
+and the mismatch samples are undercounted. Eight runs and the model bench's
+block runs share the 8 cores.
 
 | Bench | tt | ss_cold | ff_hot | Note |
 |---|---|---|---|---|
-| chain_m6 | 1211 | 1151 | 1108 | 4 us of the whole core, reltol 1e-4 |
-| chain | 1049 | 966 | 1074 | 4 us of the whole core, reltol 1e-4 |
-| store | 774 | 782 | 886 | 2.5 us of the whole core, reltol 1e-4 |
-| model | 690 | 711 | 927 | block runs side by side, then 2 us of the whole core |
-| osc | 549 | 559 | 652 | 2.25 us of the whole core from 0 V |
-| pump_load | 363 | 299 | 372 | 1.8 us of rectifier, ring and pump |
-| model_charge | 285 | 318 | 273 | block runs side by side and the model |
-| frontend | 190 | 187 | 184 | reltol 1e-3 |
-| rect (labhar_rect) | 140 | 146 | 145 | reltol 1e-3 |
-| idle | 234 | | | tt only, reltol 1e-3 |
-| flow, logic | 161, 58 | | | no corners |
-| por, trim | 6, 7 | 7, 8 | 6, 1 | and 30 mismatch samples each at tt, 197 s and 158 s in all |
-| pump, por_vref, loop, startup, droop | under 35 | | | |
-| faults | | | | model_charge at three corners (about 730 s), loop and logic |
+| chain | 598 | 584 | 750 | 4 us of the whole core, reltol 1e-4 |
+| chain_m6 | 586 | 570 | 623 | 4 us of the whole core at -6 dBm |
+| model | 427 | 432 | 402 | block runs side by side, then 1.5 us of the whole core |
+| store | 391 | 374 | 424 | 2.5 us of the whole core |
+| osc | 371 | 344 | 403 | 2.25 us of the whole core from 0 V |
+| fault pump_caps_at_typical_clock | 190 | 275 | 198 | model_charge with the planted fault, two corners at a time |
+| model_charge | 188 | 257 | 196 | block runs side by side and the model |
+| pump_load | 207 | 194 | 218 | 1.8 us of rectifier, ring and pump |
+| frontend | 144 | 147 | 140 | reltol 1e-3 |
+| rect (labhar_rect) | 74 | 78 | 73 | reltol 1e-3 |
+| idle | 141 |  |  | tt only, reltol 1e-3 |
+| por (30 samples at tt) | 41 |  |  | and 3 corners under 5 s |
+| trim (30 samples at tt) | 14 |  |  | and 3 corners under 5 s |
+| flow (OpenROAD), DRC of labhar_rect, runs from the project's root (gmid sweeps, logic) | 22, 15, 70 | | | no corners |
+| pump, por_vref, loop, startup, droop, logic | under 5 each | | | |
 
-The whole run is 319.5 CPU-minutes against 327 on the second landing,
-although the osc and pump_load benches now simulate the real front end
-(about 45 CPU-minutes together). The changes below were each compared before
-and after on the same bench at the three corners.
+Earlier changes, still in effect, each compared on the same bench at the
+three corners:
 
 | Change | Figures before, after (tt / ss_cold / ff_hot) | CPU a run, before and after |
 |---|---|---|
@@ -255,7 +329,16 @@ and after on the same bench at the three corners.
 | pump split into pump (open output) and pump_load | vstore_max 3.2697 / 3.2888 / 3.2375 V and iout 21.64 uA (tt) unchanged | two RF runs a corner, now one; the open output 7 s |
 | both configurations side by side, project rows longest first | no figure | labhar_rect's 3.5 minutes off the wall time |
 
-Tried and dropped, because the figures moved:
+signoff starts the bench runs in the order of the rows, the specification's
+before the project's, with as many at once as there are cores. The
+specification's rows start chain first and chain_m6 last, so the stretch
+rows' three runs start about 10 to 12 minutes into the run and end the
+specification's part of it. The planted faults run after the rows, and
+signoff gives each of the three faults an equal share of the cores, so the
+pump fault's three model_charge runs go two at a time on 8 cores and one at
+a time on 2.
+
+Tried and dropped, because the figures moved or nothing was gained:
 
 | Change | Figures before, after (tt / ss_cold / ff_hot) |
 |---|---|
@@ -265,29 +348,12 @@ Tried and dropped, because the figures moved:
 | store at reltol 1e-3 | i_store 9.348 / 7.464 / 6.832 uA, 8.341 / 6.111 / 5.884 uA |
 | osc and pump_load at reltol 1e-3 | in [Front end testbenches](doc/frontend.rst), up to 10% on boost_v and 6% on iout |
 | model reference at reltol 1e-3 | 8.060, 7.136 uA at ff_hot |
+| chain and chain_m6 with a 100 ps largest step instead of 50 ps (6 fingers, divider) | no figure: the six runs were stopped unfinished after 503 s of CPU each, against 558 to 768 s for whole runs at 50 ps, so the cap is not what sets the step |
+| store settled from 0.75 instead of 1.5 us | read on the 904eaba waveforms: 9.243 / 2.338 / 6.723 uA against 9.271 / 7.317 / 6.726 uA, because at ss_cold the ring only runs steadily from about 1 us |
 
-The before figures come from `signoff run` of both configurations on
-revision 15627b0 (`--out build/base/labhar` and `build/base/rect`), and the
-after figures of the option changes from `signoff sim` in a scratch copy with
-the options changed (`--out build/rel3`, `build/rel3_rect`,
-`build/rel3_idle` and `build/trap`). The store figures are from
-`build/store4` (whole-burst window, 3.5 us) and `build/store5` (the bench as
-it is now). The whole-core benches spend most of their time in
-device evaluation of the extracted rectifier, whose 8 diodes are simulated
-finger by finger as 96 devices, and the chain's storage rise of under 2 mV on
-1.8 V is the figure that moves first with a looser tolerance. A scratch run of
-the chain's first 0.4 us at tt took 124 s of analysis time with the extracted
-rectifier and 72 s with the rectifier's schematic in its place, so the
-extracted rectifier carries about 40% of every whole-core run. Fewer, wider
-diode fingers in its layout are the largest saving left, and they are a
-change to the drawn design, not to a testbench.
-
-signoff starts the bench runs in the order of the rows, the specification's
-before the project's, with as many at once as there are cores (read from the
-run folders' times in `build/base/labhar`). The specification's rows start
-chain first and chain_m6 last, so the stretch rows' three 20-minute runs start
-about 18 minutes into the run and end it. The project's own rows now list
-their longest benches first.
+The figures of the older rows come from `signoff run` of both
+configurations on revision 15627b0 and `signoff sim` in scratch copies, as
+the earlier records of this section gave them.
 
 The open items are in `signoff/pending`, which CI prints before the run: the
 ring and the pump, which are not drawn yet. The block notes are
