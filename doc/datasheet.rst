@@ -146,7 +146,8 @@ which names its runs in each title. All are at the typical corner.
    bursts that fall in the window (9.35 uA at 2.1 V in the CI run of
    revision 3831855). The sweep was made with the rectifier's diodes in 12
    fingers and the LDO's tap tree, and was not repeated on this revision's
-   6 fingers and trim divider, where the CI run gives 9.27 uA at 2.1 V.
+   6 fingers and trim divider, where the CI run of revision 6864493 gives
+   9.27 uA at 2.1 V.
 
 .. figure:: img/droop.png
 

@@ -249,7 +249,9 @@ table, from the run named there.
        repeats the RF run, and both configurations run side by side.
      - the CI run's wall and CPU time in the README (Simulation time):
        46.5 minutes and 319.5 CPU-minutes on a clean clone of revision
-       3831855; after the redraw of R25, @@R19_TIME@@
+       3831855; after the redraw of R25, 27.6 minutes and 186.5
+       CPU-minutes on 8 cores (revision 6864493), so the CPU aim is still
+       missed by 3.6%
    * - R21
      - charge_reset_hold held NRST under 0.3 V in the osc run, but NRST
        comes from an inverter on a rail that reaches only about 0.1 V
@@ -290,4 +292,5 @@ table, from the run named there.
      - records Rectifier diodes in fewer fingers and LDO trim with fewer
        devices; labhar_rect SIGNOFF PASS with 6 fingers; each bench's
        figures and CPU before and after in the README (This revision);
-       @@R25_TIME@@
+       ``.ci/run`` on a clean clone of revision 6864493: 27.6 minutes on
+       8 cores and 96.1 minutes emulated on 2 cores, both SIGNOFF PASS

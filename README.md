@@ -167,6 +167,16 @@ now simulates 167.
   fails the row as before. It shortens the planted pump fault's model runs
   at ss_cold and ff_hot, which never release, from about 200 to about 90 s.
 
+The whole-core runs in CI each hold a state of their own: chain and
+chain_m6 charge the node from 1.8 V with the reset asserted at -3 and
+-6 dBm, osc starts the empty core, idle holds 2.5 V around an RF burst,
+and store and the model's reference hold the node with the reset released
+at 2.1 V (the store row's level past the trip point) and at 2.0 V (the
+specification's level for model_agree). The last two are the nearest pair,
+about 400 s of CPU a corner each, and differ by the level that each row
+names; pump_load runs the rectifier, ring and pump alone at 1.8 V, without
+the LDO and the reset.
+
 The redraw, compared on the CI run of revision 3831855 (12 fingers and the
 tap tree) and the whole `.ci/run` on a clean clone of revision 904eaba (6
 fingers and the divider, 8 cores), figures at tt / ss_cold / ff_hot, CPU
@@ -273,15 +283,21 @@ What moved, and why:
 
 ## Simulation time
 
-`.ci/run` on a clean clone of revision @@REV@@, with an empty HOME and
-CI=true:
+`.ci/run` on a clean clone of revision 6864493, with an empty HOME and
+CI=true (later commits change documents only):
 
 | Machine | Wall time | User CPU (`time bash .ci/run`) | Aim |
 |---|---|---|---|
-| 8 cores | @@W8@@ | @@U8@@ | 30 minutes and 180 CPU-minutes |
-| 2 cores, emulated (`taskset -c 0,1`, MODEL_JOBS=2) | @@W2@@ | @@U2@@ | 100 minutes, within CI's cut-off of 120 |
+| 8 cores | 1657.9 s (27.6 minutes; CI's own count 1656 s) | 186.5 CPU-minutes | 30 minutes and 180 CPU-minutes |
+| 2 cores, emulated (`taskset -c 0,1`, MODEL_JOBS=2) | 5764.6 s (96.1 minutes; CI's own count 5762 s) | 185.9 CPU-minutes | 100 minutes, within CI's cut-off of 120 |
 
-@@TIME_VERDICT@@
+Both runs ended SIGNOFF PASS on both configurations with the same figures
+(their `values.csv` files are equal). The wall times meet both bars, the
+2-core one with 3.9 minutes to spare, about 4%. The user time misses the aim
+of 180 CPU-minutes by 6.5 CPU-minutes (3.6%); no change that would close it
+without moving a figure was found in this revision. During the first 10
+minutes of the 2-core run, `make release` and `make rect-thevenin` ran on
+cores 2 to 6 of the same machine.
 
 Before the redraw the same CI took 2788 s (46.5 minutes) and 319.5
 CPU-minutes on 8 cores (revision 3831855) and 7634 s (127 minutes) and 245
