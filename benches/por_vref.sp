@@ -1,16 +1,21 @@
 * por_vref: reset release with VREF arriving after the storage node
 
-* storage ramp at 200 us/V, held at vref_at for 100 us, then on to 2.4 V
+* storage ramp at 200 us/V, held at vref_at until VREF has settled and the
+* reset's VREF delay has run, then on to 2.4 V
+.param vref_rise_us=0.1
 .param t_hold={200u*vref_at}
 .param t_step={t_hold + 50u}
-.param t_resume={t_hold + 100u}
+.param vref_rise={vref_rise_us}
+.param t_settle={t_step + vref_rise*1u}
+.param t_resume={t_settle + 250u}
 .param t_end={t_resume + 200u*(2.4 - vref_at)}
+.csparam t_stop={t_end}
 VSTORE_SRC store_src 0 pwl(0 0 {t_hold} {vref_at} {t_resume} {vref_at} {t_end} 2.4)
 RSTORE store_src VSTORE 5
 CSTORE VSTORE 0 10n
 
-* reference stepped to 0.6 V through 10 kohm halfway through the hold
-VREF_SRC vref_src 0 pwl(0 0 {t_step} 0 {t_step + 100n} 0.6)
+* reference through 10 kohm, rising linearly to 0.6 V over vref_rise_us
+VREF_SRC vref_src 0 pwl(0 0 {t_step} 0 {t_settle} 0.6)
 RREF vref_src VREF 10k
 
 * rail load, trim register reset input
@@ -27,7 +32,7 @@ XPOR VSTORE VREF VRAIL NRST PBIAS 0 labhar_por
 .control
 set num_threads=1
 save v(VSTORE) v(VRAIL) v(NRST) v(VREF)
-tran 0.2u 580u 0 0.2u
+tran 0.2u $&t_stop 0 0.2u
 
 * release, NRST through half the rail with the rail above 0.6 V
 let nrst_mid = v(NRST) - 0.5*v(VRAIL) - (v(VRAIL) lt 0.6)

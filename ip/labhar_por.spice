@@ -32,18 +32,42 @@ XCWO out VSS cparasitic c=10f
 * and XMHP takes over once PBIAS is up. The 50 Mohm default sits on the gate
 * of XMHDEF, not on hold, because its own capacitance would slow the falling
 * trip by several microseconds.
-XMN2 hold out vref_ok VSS sg13_hv_nmos w=1u l=1u ng=1
+XMN2 hold out release VSS sg13_hv_nmos w=1u l=1u ng=1
 * far stronger than the pull-ups once out rises
-XMQ vref_ok VREF VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4
-* A low VREF wins the pair and would release the reset, and the tap then
-* stays above a late 0.6 V. XMQ stays in subthreshold, so it sinks about 5
-* times XMHP at 0.6 V at ss_cold but less than XMHP below about 0.45 V at tt.
+XMEN release vref_ok VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
+* L 10u, so its turn-on level moves little over the corners
 XMHP hold PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=10u ng=1
 XMHDEF hold bias_off VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u ng=1
 XRDEF bias_off VSS VSS rhigh w=0.5u l=100u b=153
 * 50 Mohm
 XMDU bias_off PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=10u ng=1
 XCWH hold VSS cparasitic c=20f
+
+* VREF-valid detector and delay
+* A low VREF wins the pair, and once hold falls the released tap lies above a
+* late 0.6 V. XMEN keeps the release path open until VREF has passed the
+* detector and the delay has run, and a VREF that falls back below the
+* detector empties the delay capacitor, so the delay starts again.
+XMQ vref_low VREF qsrc VSS sg13_hv_nmos w=160u l=1u ng=16
+* subthreshold at the 90 nA of XMDP, 160 um2 for matching
+XRQ qsrc VSS VSS rhigh w=0.5u l=73u b=1
+* about 0.48 Mohm, half the bias resistor
+* The PTAT drop across XRQ rises with temperature while the VGS of XMQ falls.
+* The threshold then lies at 0.38, 0.48 and 0.56 V at ff_hot, tt and ss_cold,
+* against 0.30, 0.41 and 0.51 V without XRQ. Keep the ss_cold end under 0.6 V
+* with mismatch, or the reset never releases.
+XMDP vref_low PBIAS VSTORE VSTORE sg13_hv_pmos w=1u l=10u ng=1
+* copy of the bias PMOS
+XMDIS vref_ok vref_low VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+* gate at VSTORE while VREF is low, far stronger than XMCH
+XMCH vref_ok PBIAS VSTORE VSTORE sg13_hv_pmos w=0.5u l=20u ng=1
+* quarter of the bias current, 25 nA at tt
+XCDLY vref_ok VSS cap_cmim w=40u l=40u
+* 2.4 pF, 80 us at tt to the turn-on of XMEN near 0.84 V
+* The delay spans 37 us at ff_hot to 153 us at ss_cold with the bias current.
+* At ss_cold the release path opens at 1.65 V of a 200 us/V storage ramp, so
+* a longer delay would move the rising trip point there.
+XCWV vref_low VSS cparasitic c=10f
 
 * output stage on VRAIL
 * hold swings to VSTORE, so the inverter is thick oxide. XRNRST keeps NRST low

@@ -14,3 +14,5 @@ ff_hot     2.004 V            0.13 mV
 =========  =================  ====================
 
 Note that the rail comes up slowly after a late VREF at ss_cold (about 130 us from 0.3 V to 1.19 V with the storage node at 1.8 V, scratch run of the late-VREF testbench, schematic), because the OTA pulls the pass gate down only at its tail current.
+
+The gate on VREF was later replaced by a VREF-valid detector and a delay (see Reset released by a ramped reference).
