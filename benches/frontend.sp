@@ -32,15 +32,15 @@ set num_threads=1
 optran 0 0 0 1n 2u 0
 
 save v(VRECT) v(xrect.a1) v(xrect.o1) v(xrect.a2) v(xrect.o2) v(xrect.a3) v(xrect.o3) v(xrect.a4)
-* At ss_cold the start-up overshoot enables the ring, which pulls VRECT back
-* down several times before the limiter takes over near 1.4 us.
-tran 20p 2.4u 0 40p
+* At ss_cold VRECT overshoots to about 1.3 V near 0.4 us and settles within
+* 0.1 mV of its final level by 1.5 us.
+tran 20p 1.8u 0 40p
 
 * settled level, two windows of 300 ns
 let vrect_avg = -1
 let vrect_early = -1
-meas tran vrect_early avg v(VRECT) from=1.8u to=2.1u
-meas tran vrect_avg avg v(VRECT) from=2.1u to=2.4u
+meas tran vrect_early avg v(VRECT) from=1.2u to=1.5u
+meas tran vrect_avg avg v(VRECT) from=1.5u to=1.8u
 if vrect_avg < 0 | vrect_early < 0
   echo "error: the VRECT average did not run"
   quit 1

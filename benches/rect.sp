@@ -19,13 +19,13 @@ XRECT RFIN VRECT VREF 0 labhar_rect
 .control
 set num_threads=1
 save v(VRECT) v(xrect.a1) v(xrect.o1) v(xrect.a2) v(xrect.o2) v(xrect.a3) v(xrect.o3) v(xrect.a4)
-tran 20p 2.4u 0 40p
+tran 20p 1.8u 0 40p
 
 * settled level, two windows of 300 ns
 let vrect_avg = -1
 let vrect_early = -1
-meas tran vrect_early avg v(VRECT) from=1.8u to=2.1u
-meas tran vrect_avg avg v(VRECT) from=2.1u to=2.4u
+meas tran vrect_early avg v(VRECT) from=1.2u to=1.5u
+meas tran vrect_avg avg v(VRECT) from=1.5u to=1.8u
 if vrect_avg < 0 | vrect_early < 0
   echo "error: the VRECT average did not run"
   quit 1
