@@ -30,7 +30,9 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 .control
 set num_threads=1
 save v(VSTORE) v(VRAIL) v(NRST) v(xcore.VRECT)
-tran 50p 4u 0 50p
+* The step is capped at 30 ps, just under what the RF allows, because a
+* larger cap has about a quarter of the steps rejected.
+tran 50p 4u 0 30p
 meas tran vs_mid find v(VSTORE) at=2u
 meas tran vs_end find v(VSTORE) at=4u
 meas tran rail_max max v(VRAIL) from=2u to=4u

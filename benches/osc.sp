@@ -40,7 +40,9 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 .control
 set num_threads=1
 save v(xcore.VRECT) v(xcore.CLK) v(xcore.xosc.en) v(VSTORE) v(VRAIL) v(NRST) v(xcore.xpor.hold)
-tran 50p $&t_stop 0 50p
+* The step is capped at 30 ps, just under what the RF allows, because a
+* larger cap has about a quarter of the steps rejected.
+tran 50p $&t_stop 0 30p
 wrdata osc.dat v(xcore.VRECT) v(xcore.CLK) v(xcore.xosc.en) v(VSTORE) v(VRAIL) v(NRST) v(xcore.xpor.hold)
 
 * The operating point comes from ngspice's transient fallback, so the run is

@@ -29,7 +29,9 @@ set num_threads=1
 optran 0 0 0 1n 2u 0
 
 save v(VRECT) v(CLK) v(xosc.en) i(Vstore)
-tran 50p $&t_stop 0 50p
+* The step is capped at 30 ps, just under what the RF allows, because a
+* larger cap has about a quarter of the steps rejected.
+tran 50p $&t_stop 0 30p
 if time[length(time) - 1] < t_stop - 1p
   echo "error: the run stopped early"
   quit 1

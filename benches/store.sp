@@ -45,7 +45,9 @@ set num_threads=1
 optran 0 0 0 0.1u 500u 0
 
 save v(VSTORE) v(VRAIL) v(NRST) v(xcore.VRECT) v(xcore.xosc.en) i(Vhold)
-tran 50p 2.5u 0 50p
+* The step is capped at 30 ps, just under what the RF allows, because a
+* larger cap has about a quarter of the steps rejected.
+tran 50p 2.5u 0 30p
 wrdata store.dat v(xcore.VRECT) v(xcore.xosc.en) i(Vhold) v(VRAIL)
 
 * Where the ring runs in bursts, the window runs from one rising edge of the
