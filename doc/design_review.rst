@@ -53,9 +53,11 @@ schematic runs named in the README's results table.
        node and the macro exceeds 20 uW.
      - serious
      - An enable comparator in labhar_osc stops the ring unless VRECT is
-       above about 0.353 x VSTORE, with the clocks parked so the pump is
-       static. A switched divider unit gives it about 35 mV of hysteresis
-       (tt), so the ring does not chatter at the threshold.
+       above about 0.370 x VSTORE (the ratio of R10), with the clocks parked
+       so the pump is static. A switched divider unit gives it hysteresis, so
+       the ring does not chatter at the threshold. The model bench's enable
+       run at 2.0 V (schematic, CI of revision 6864493) stops the ring at
+       0.364 and starts it at 0.386 of VSTORE at tt, 44 mV apart.
      - idle bench removes the RF after 2 us and reports the larger of that
        state and the state with no RF ever (row idle_power)
    * - R6
