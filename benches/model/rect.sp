@@ -17,9 +17,7 @@ XRECT RFIN VRECT VREF 0 labhar_rect
 .control
 set num_threads=1
 save i(Vhold)
-* The step is capped at 30 ps, just under what the RF allows, because a
-* larger cap has about a quarter of the steps rejected.
-tran 50p 350n 0 30p
+tran 50p 350n 0 50p
 
 * The held current beats with a 200 ns period, so the window is exactly one beat.
 * Windows of 200 ns from 50 ns to 1050 ns gave the same current within 0.02 uA.

@@ -32,9 +32,7 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 .control
 set num_threads=1
 save v(xcore.VRECT) v(xcore.xosc.en) v(xcore.CLK) v(VRAIL) v(NRST) i(Vhold)
-* The step is capped at 30 ps, just under what the RF allows, because a
-* larger cap has about a quarter of the steps rejected.
-tran 50p 1.5u 0 30p
+tran 50p 1.5u 0 50p
 wrdata reference.dat v(xcore.VRECT) v(xcore.xosc.en) v(xcore.CLK) v(VRAIL) v(NRST) i(Vhold)
 echo "reference_done = 1"
 .endc
