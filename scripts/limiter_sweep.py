@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
+KIT = str(Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice")
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 27),
     "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", -20),
@@ -52,7 +52,7 @@ def run_stack(workdir, corner, stages, width_um, length_um):
     out = workdir / f"{name}.dat"
     deck = workdir / f"{name}.sp"
     deck.write_text(stack_deck(corner, stages, width_um, length_um, out.name))
-    env = dict(os.environ, PDK_ROOT="/opt/pdk", PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
                             capture_output=True, text=True)
     if result.returncode != 0 or not out.exists():
@@ -71,6 +71,8 @@ def main():
     parser.add_argument("--corners", nargs="+", default=["ss_cold", "tt", "ff_hot"])
     parser.add_argument("--workdir", default="build/work/rect/limiter")
     args = parser.parse_args()
+    if not (Path(KIT) / ".spiceinit").is_file():
+        sys.exit(f"no ihp-sg13g2 kit under PDK_ROOT ({os.environ.get('PDK_ROOT', 'unset')})")
 
     workdir = Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-KIT = str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice")
+KIT = str(Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice")
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 915e6
 SOURCE_OHM = 50.0
@@ -50,7 +50,7 @@ def simulate(workdir, netlist, amplitude, load_ohm, run_ns):
     path = workdir / "zin.sp"
     out.unlink(missing_ok=True)
     path.write_text(deck(netlist, amplitude, load_ohm, run_ns, out.name))
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
                             capture_output=True, text=True)
     if result.returncode != 0 or not out.exists() or "error" in result.stdout.lower():
@@ -102,6 +102,8 @@ def main():
     parser.add_argument("--run-ns", type=float, default=1500.0)
     parser.add_argument("--steps", type=int, default=6, help="bisection runs")
     args = parser.parse_args()
+    if not (Path(KIT) / ".spiceinit").is_file():
+        sys.exit(f"no ihp-sg13g2 kit under PDK_ROOT ({os.environ.get('PDK_ROOT', 'unset')})")
 
     netlist = Path(args.netlist).resolve()
     if not netlist.exists():

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-KIT = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice"
+KIT = str(Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice")
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 915e6
 CORNERS = {
@@ -71,7 +71,7 @@ def simulate(workdir, netlist, corner, level, settle_ns, average_ns):
     name = f"{corner}_{level:.3f}"
     path = workdir / f"{name}.sp"
     path.write_text(deck(netlist, corner, level, settle_ns, average_ns))
-    env = dict(os.environ, PDK_ROOT="/opt/pdk", PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
                             capture_output=True, text=True)
     (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -136,6 +136,8 @@ def main():
     parser.add_argument("--average-ns", type=float, default=200.0)
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args()
+    if not (Path(KIT) / ".spiceinit").is_file():
+        sys.exit(f"no ihp-sg13g2 kit under PDK_ROOT ({os.environ.get('PDK_ROOT', 'unset')})")
 
     netlist = Path(args.netlist)
     if not netlist.is_file():
