@@ -42,10 +42,20 @@ def final_netlist(work):
     return Path(match.group(1))
 
 
-def simulate(name, design, work):
+def flop_inputs(netlist, work):
+    """Write FLOP_INPUTS, the concatenated D pins of the routed register's flops."""
+    names = re.findall(r"^\s*sg13g2_dfrbpq_\w+\s+(\\\S+|\w+)\s*\(", netlist.read_text(), re.M)
+    if len(names) != 4:
+        raise RuntimeError(f"expected 4 flops in {netlist.name}, found {len(names)}")
+    pins = ", ".join(f"dut.{name} .D" for name in names)
+    (work / "flop_inputs.svh").write_text(f"`define FLOP_INPUTS {{{pins}}}\n")
+
+
+def simulate(name, design, work, defines=()):
     image = work / f"{name}.vvp"
     compile_log = work / f"{name}_compile.log"
-    build = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", str(image), str(BENCH),
+    build = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", *(f"-D{d}" for d in defines),
+                            f"-I{work}", "-o", str(image), str(BENCH),
                             *map(str, SOURCES + design)], capture_output=True, text=True)
     compile_log.write_text(build.stdout + build.stderr)
     if build.returncode != 0:
@@ -63,7 +73,8 @@ def main():
     try:
         rtl_checks, rtl_failures = simulate("rtl", [RTL], work)
         netlist = final_netlist(work)
-        gate_checks, gate_failures = simulate("gate", [netlist, *cell_models(work)], work)
+        flop_inputs(netlist, work)
+        gate_checks, gate_failures = simulate("gate", [netlist, *cell_models(work)], work, ["GATE_LEVEL"])
         if gate_checks != rtl_checks:
             raise RuntimeError(f"the gate run made {gate_checks} checks and the RTL run {rtl_checks}")
     except (RuntimeError, ValueError, OSError, KeyError) as error:

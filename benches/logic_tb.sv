@@ -80,6 +80,38 @@ module logic_tb;
       fail($sformatf("rail moved from %.6f to %.6f V for codes %0d to %0d", low_v, vrail, low, high));
   endtask
 
+  // In reset the gated write inputs must be 0 and every flop's D input
+  // defined. The routed netlist keeps no RTL names inside the register, so
+  // the gate run reads the flops' D pins, listed by logic.py as FLOP_INPUTS.
+`ifdef GATE_LEVEL
+`include "flop_inputs.svh"
+`endif
+  task automatic expect_gated(input string what);
+    checks++;
+`ifdef GATE_LEVEL
+    if ((^`FLOP_INPUTS) === 1'bx)
+      fail($sformatf("%s: flop D inputs are %b", what, `FLOP_INPUTS));
+`else
+    if (dut.write_enable !== 1'b0 || dut.write_data !== 4'b0000 || $isunknown(dut.trim_next))
+      fail($sformatf("%s: gated enable is %b, data %b, next code %b", what, dut.write_enable,
+                     dut.write_data, dut.trim_next));
+`endif
+    expect_code(MID_CODE, what);
+  endtask
+
+  // MCU in reset with its outputs at level (z or x), clock included
+  task automatic inputs_in_reset(input logic level);
+    trim_we = level;
+    trim_d = {4{level}};
+    clk = level;
+    #(PERIOD_NS) expect_gated($sformatf("inputs at %b in reset", level));
+    trim_we = 1'b1;
+    trim_d = 4'b0111;
+    #(PERIOD_NS / 2) trim_we = level;
+    trim_d = {4{level}};
+    #(PERIOD_NS / 2) expect_gated($sformatf("inputs from a write to %b in reset", level));
+  endtask
+
   // Release NRST offset_ps from a rising edge (negative: ahead of it) with TRIM_WE low.
   task automatic release_near_edge(input integer offset_ps);
     nrst = 1'b0;
@@ -159,6 +191,25 @@ module logic_tb;
     clock_cycles(2);
     expect_code(MID_CODE, "after the second release");
     write_code(4'd11);
+
+    // MCU in reset with floating then unknown outputs, clock running then
+    // stopped, and a release once it drives TRIM_WE low
+    write_code(4'd4);
+    #(PERIOD_NS / 4) nrst = 1'b0;
+    inputs_in_reset(1'bz);
+    inputs_in_reset(1'bx);
+    trim_we = 1'bx;
+    trim_d = 4'bz;
+    clk = 1'b0;
+    clock_cycles(3);
+    expect_gated("unknown inputs with the clock running in reset");
+    trim_we = 1'b0;
+    trim_d = 4'b0110;
+    clock_cycles(1);
+    #(PERIOD_NS / 4) nrst = 1'b1;
+    clock_cycles(3);
+    expect_code(MID_CODE, "release with TRIM_WE low after floating inputs");
+    write_code(4'd9);
 
     // release near a rising edge, within the flop's recovery and removal window
     foreach (offset_values[i]) release_near_edge(offset_values[i]);

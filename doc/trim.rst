@@ -37,6 +37,16 @@ harmless: the MCU is itself in reset then and keeps TRIM_WE low, so each flop
 sees 1000 on both its reset and its data side, and a missed recovery time
 cannot leave a different code.
 
+The MCU's outputs have no defined level while the MCU is itself in reset,
+so TRIM_WE and TRIM_D are gated with NRST inside the register, and the write
+enable and data seen by the flops are 0 whenever NRST is low. Synthesis folds
+the data gate into the enable, which already implies NRST, so the routed
+netlist holds one NAND of NRST and TRIM_WE in front of the data multiplexers.
+CLK is left ungated. The
+asynchronous reset already holds every flop while NRST is low, and a clock
+gated with NRST would rise at the release itself whenever CLK is high then,
+which puts an edge inside the flops' recovery window.
+
 The synthesised register holds four sg13g2_dfrbpq_1 flops. The kit has no
 plain flop with an asynchronous set, so bit 3 is stored inverted and reset to
 0 like the others.
@@ -58,8 +68,19 @@ testbench covers:
 - eight edges with TRIM_WE low and TRIM_D changing,
 - an asynchronous reset between edges, held against a write, and a second
   release,
+- the MCU in reset with TRIM_WE, TRIM_D and CLK floating (z) and then
+  unknown (x), a write attempted with each, unknown inputs with the clock
+  running, and a release once TRIM_WE is driven low, which must keep 1000,
 - releases 200, 20 and 1 ps before, at, and 1, 20 and 200 ps after a rising
   edge.
+
+In reset the testbench checks that TRIM is 1000 with no unknown bit and
+that the data side is defined. The RTL run reads the gated enable and data,
+which must be exactly 0, and the next code. The routed netlist keeps none of
+these names, so for the gate run ``benches/logic.py`` lists the four flops'
+D pins from the netlist into an include file, and none of them may be
+unknown. An RTL copy without the gates, and a routed netlist with NRST taken
+off the enable's NAND, each count 5 failures in these steps.
 
 Any unknown value on TRIM after the first reset counts as a failure. The
 testbench prints ``checks = N`` and ``failures = N`` and ends with
@@ -114,30 +135,30 @@ antenna violations, summed) and ``lvs_errors``.
 Results
 -------
 
-From ``signoff sim signoff/labhar.toml flow --corner tt --out build/flow_sim``
-and ``signoff sim signoff/labhar.toml logic --corner tt --out build/logic_sim``
+From ``signoff sim signoff/labhar.toml flow --corner tt --out build/sim_flow``
+and ``signoff sim signoff/labhar.toml logic --corner tt --out build/sim_logic``
 on the routed layout of the trim register:
 
 ================================== ========= ==========
 Figure                             Result    Limit
 ================================== ========= ==========
-Setup slack, slow library          6.323 ns
-Hold slack, slow library           0.461 ns
-Setup slack, fast library          6.713 ns
-Hold slack, fast library           0.193 ns
-slack_slow_ns                      0.461 ns  at least 0
-slack_fast_ns                      0.193 ns  at least 0
+Setup slack, slow library          6.280 ns
+Hold slack, slow library           0.447 ns
+Setup slack, fast library          6.698 ns
+Hold slack, fast library           0.187 ns
+slack_slow_ns                      0.447 ns  at least 0
+slack_fast_ns                      0.187 ns  at least 0
 violations (route, DRC, antenna)   0         0
 lvs_errors                         0         0
 failures (RTL and gate)            0         0
-Checks in each run                 53
+Checks in each run                 66
 ================================== ========= ==========
 
 The flow bench took 2 min 45 s of wall time (3 min 21 s of user CPU, two
 threads), and the logic bench 44 to 54 s over two runs, most of it the
 flow up to the netlist.
-Cell area is 272 um2 (ten cells before buffering) in the 3,600 um2 core.
+Synthesis gives twelve cells before buffering in the 3,600 um2 core.
 
 The deliberate test bug ``tests/faults/trim_reset_zero.patch`` writes the
-reset value as 0000. On a patched copy the logic bench counts 21 failures in
-each run (42 in all), starting with the reset from power-up.
+reset value as 0000. On a patched copy the logic bench counts 27 failures in
+the RTL run, starting with the reset from power-up.

@@ -13,9 +13,18 @@ module labhar_trim (
 
   localparam logic [3:0] MID_CODE = 4'b1000;
 
+  // The MCU leaves TRIM_WE and TRIM_D undefined while it is held in reset, so
+  // both are gated with NRST and the data side sees 0. Synthesis folds the
+  // data gate into the enable, which already implies NRST. CLK is not gated,
+  // because the asynchronous reset holds every flop and a gated clock would
+  // put an edge on the release itself.
+  logic       write_enable;
+  logic [3:0] write_data;
   logic [3:0] trim_next;
 
-  assign trim_next = TRIM_WE ? TRIM_D : TRIM;
+  assign write_enable = TRIM_WE & NRST;
+  assign write_data = TRIM_D & {4{NRST}};
+  assign trim_next = write_enable ? write_data : TRIM;
 
   always_ff @(posedge CLK or negedge NRST) begin
     if (!NRST) TRIM <= MID_CODE;
