@@ -161,4 +161,4 @@ Synthesis gives twelve cells before buffering in the 3,600 um2 core.
 
 The deliberate test bug ``tests/faults/trim_reset_zero.patch`` writes the
 reset value as 0000. On a patched copy the logic bench counts 27 failures in
-the RTL run, starting with the reset from power-up.
+each run (54 in all), starting with the reset from power-up.
