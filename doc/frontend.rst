@@ -138,6 +138,59 @@ gave 146 uA at tt and 20.5 uA at ss_cold. The figure now follows what the
 rectifier gives, and the margin on 13.5 uA is 45% at ss_cold, the worst
 corner.
 
+Limiter loop (limiter_loop)
+---------------------------
+
+The limiter is a loop from VRECT through the 0.571 tap, the amplifier and the
+shunt back to VRECT. The limiter_loop testbench feeds the extracted rectifier
+from its loaded Thevenin source at the corner (``benches/rect_thevenin.inc``,
+about 3.9 V behind 29 to 39 kohm) with the RF port quiet, and a DC sink stands
+for the pump. The loop stays closed, and the loop gain opened at the
+amplifier's input comes from the return ratio, as in the LDO's loop
+testbench. The heavy case has no sink, so the whole Thevenin current flows
+in the shunt. In the light case the sink takes all but 5 uA, counted above
+the limiter's own draw, which the testbench measures first with the shunt
+off. The testbench quits when VRECT, the tap or the shunt current show that
+the limiter is not clamping.
+
+From ``signoff sim signoff/labhar.toml limiter_loop --corner
+tt,ss_cold,ff_hot -j 2 --out build/sim_limiter_loop``:
+
+================  ==========================  =========  =========  =========
+Figure            Row (limit)                 tt         ss_cold    ff_hot
+================  ==========================  =========  =========  =========
+pm_heavy_deg      limiter_pm_heavy (min 45)   60.0       61.3       58.9
+f_heavy_hz        printed only                2.04 MHz   1.55 MHz   2.71 MHz
+ishunt_heavy_ua   printed only                80.2       66.7       93.7
+pm_light_deg      limiter_pm_light (min 45)   37.4       38.5       64.1
+f_light_hz        printed only                1.25 MHz   1.07 MHz   1.35 MHz
+ishunt_light_ua   printed only                5.2        5.1        5.6
+dc_light_db       printed only                22.4       24.5       10.8
+================  ==========================  =========  =========  =========
+
+The light row fails at tt and ss_cold and is on the pending list (see the
+failure note "Limiter loop margin at light shunt current"). Removing the
+Miller capacitor takes both margins below zero at tt (-39 and -10 degrees),
+which is the fault that these rows catch.
+
+Limiter while VREF ramps in (limiter_vref)
+------------------------------------------
+
+``make limiter-vref`` runs the extracted rectifier alone at -3 dBm through the
+L-match, with no load, while VREF ramps from 0 to 0.6 V through 10 kohm. The
+ramp time is the deck's ``vref_rise``. The 10 us ramp runs 15 us at the rect
+testbench's steps, at the three corners. The 100 us ramp runs at tt only, with
+the largest step raised from 40 to 100 ps because only the envelope matters
+over that length. The testbench takes the shunt current from a copy of the
+shunt outside the macro, driven with the shunt's gate and drain voltages,
+and prints a trace every 1 us. The row ``vref_ramp_diode_stress`` holds the
+diodes to 1.32 V.
+
+While VREF is low the shunt is held off and VRECT rises to 3.8 to 4.0 V, and
+the diode stress reaches 1.46 to 1.55 V, so the row fails at every corner.
+The figures and the cause are in the failure note "Rectifier over-voltage
+while VREF is low".
+
 Run time
 --------
 
