@@ -85,13 +85,13 @@ RELEASE := release/labhar_release.toml
 release: build
 	$(SIGNOFF) sim $(RELEASE) release --corner tt,ss_cold,ff_hot -j 3 --out build/release
 
-# limiter while VREF ramps in over 10 us at three corners, one at a time, and over 100 us at tt
-# with a 100 ps step, outside CI
+# limiter while VREF ramps in over 10 us at three corners, one at a time, and over 100 us at tt,
+# outside CI. A 100 ps step read the rectifier's output 20% low, so both keep the 40 ps step.
 LIMITER_VREF := limiter/labhar_limiter_vref.toml
 .PHONY: limiter-vref
 limiter-vref: layout
 	$(SIGNOFF) sim $(LIMITER_VREF) limiter_vref --corner tt,ss_cold,ff_hot -j 1 --out build/limiter_vref_10u
-	$(SIGNOFF) sim $(LIMITER_VREF) limiter_vref --corner tt --at vref_rise=100u --at max_step=100p -j 1 --out build/limiter_vref_100u
+	$(SIGNOFF) sim $(LIMITER_VREF) limiter_vref --corner tt --at vref_rise=100u -j 1 --out build/limiter_vref_100u
 
 # trim register: stock ORFS flow into build/trim_flow, and the Icarus bench on RTL and routed netlist
 .PHONY: trim-flow logic

@@ -179,9 +179,15 @@ Limiter while VREF ramps in (limiter_vref)
 ``make limiter-vref`` runs the extracted rectifier alone at -3 dBm through the
 L-match, with no load, while VREF ramps from 0 to 0.6 V through 10 kohm. The
 ramp time is the deck's ``vref_rise``. The 10 us ramp runs 15 us at the rect
-testbench's steps, at the three corners. The 100 us ramp runs at tt only, with
-the largest step raised from 40 to 100 ps because only the envelope matters
-over that length. The testbench takes the shunt current from a copy of the
+testbench's steps, at the three corners, in 9 min at tt. The 100 us ramp runs
+at tt only. We tried it with the largest step raised from 40 to 100 ps
+(``--at max_step=100p``, 45 min), but that run read the rectifier's output
+low: VRECT rose to 3.21 V instead of 3.99 V, and the settled shunt current
+was 61 uA instead of 82 uA. The make target therefore keeps the 40 ps step
+for the 100 us ramp as well, which takes about an hour and has not been run
+yet. In the 100 ps run the hold flipped with VREF between 0.33 and 0.36 V,
+and VRECT then followed VREF/0.571 from 0.71 V up to the clamp, as in the
+10 us runs. The testbench takes the shunt current from a copy of the
 shunt outside the macro, driven with the shunt's gate and drain voltages,
 and prints a trace every 1 us. The row ``vref_ramp_diode_stress`` holds the
 diodes to 1.32 V.

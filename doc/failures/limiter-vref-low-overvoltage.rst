@@ -27,6 +27,11 @@ clamp, so the lowest VRECT (once it has first passed 0.9 V) is set by the
 VREF at the flip. Before the hold node comes up, in the first 0.2 us, the
 shunt draws up to 53 uA at tt and 102 uA at ff_hot.
 
+A 100 us ramp at tt, run with a 100 ps largest step, showed the same
+sequence, with the flip between 0.33 and 0.36 V of VREF and VRECT down to
+0.71 V after it. That step reads the rectifier's output about 20% low
+(3.21 V at most, 1.295 V of diode stress), so its levels are not used here.
+
 Cause
 -----
 The hold was added so that a low VREF cannot pin VRECT through the shunt. It
