@@ -85,6 +85,12 @@ RELEASE := release/labhar_release.toml
 release: build
 	$(SIGNOFF) sim $(RELEASE) release --corner tt,ss_cold,ff_hot -j 3 --out build/release
 
+# slowest VREF rise that the reset accepts, at ff_hot where the detector is lowest and the
+# delay shortest, 30 mismatch samples, outside CI
+.PHONY: vref-slowest
+vref-slowest: build
+	$(SIGNOFF) sim $(CONFIG) por_vref --corner ff_hot --at vref_at=1.2,1.5,1.8 --at vref_rise_us=120,160 --samples 30 -j 2 --out build/vref_slowest
+
 # limiter while VREF ramps in over 10 us at three corners, one at a time, and over 100 us at tt,
 # outside CI. A 100 ps step read the rectifier's output 20% low, so both keep the 40 ps step.
 LIMITER_VREF := limiter/labhar_limiter_vref.toml
