@@ -199,23 +199,55 @@ Storage capacitor
 Use 10 nF rated for at least 6.3 V, with leakage well below 1 uA at 3.3 V,
 because the chain delivers only a few microamperes net near the reset
 threshold. A larger capacitor holds the MCU up longer through a burst or a
-fade but lengthens the first charge-up in proportion. The pump never takes
-the node above 3.3 V, since its open-circuit output is three times a VRECT
-clamped at 1.1 V (row storage_max, pump testbench fed at 1.1 V, schematic).
+fade but lengthens the first charge-up in proportion. With VREF present the
+pump never takes the node above 3.3 V, since its open-circuit output is
+three times a VRECT clamped at 1.1 V (row storage_max, pump testbench fed at
+1.1 V, schematic). Without VREF see VREF below.
 
 VREF
 ~~~~
 
 VREF is expected from a 0.6 V source through about 10 kohm. Only MOS gates
-load it, so the source impedance sets no DC error. When VREF arrives after
-the storage node has risen, the reset stays asserted until VREF passes about
-0.45 V and then releases at the normal rising trip point, so a late VREF
-cannot release the MCU early. The limiter holds its shunt off until VREF
-passes about 0.3 V. While VREF is absent, VRECT is therefore held only by the
-pump's load, so VREF must be present before the storage node nears 3.3 V.
+load it, so the source impedance sets no DC error.
+
+The reset comparator holds the MCU in reset until VREF has been valid for a
+delay. A detector in labhar_por sees VREF pass about 0.48 V at tt (0.38 V at
+ff_hot, 0.56 V at ss_cold), and a bias current into a 2.4 pF capacitor then
+opens the release path after about 80 us at tt (37 us at ff_hot, 153 us at
+ss_cold). A VREF that falls back below the detector starts the delay again.
+With VREF stepped in, or ramped from 0 to 0.6 V over 10 or 100 us while the
+storage node is already at 1.2, 1.5 or 1.8 V, the reset releases at the
+normal rising trip point at every corner (rows reset_rise_late_vref and
+reset_hold_late_vref, and reset_rise_late_vref_mc with 30 mismatch samples at
+tt and ff_hot).
+
+The slowest VREF rise that the macro accepts is 120 us from 0 to 0.6 V. It
+is set at ff_hot, where the detector is lowest and the delay shortest. There,
+with 30 mismatch samples and the node held at 1.2, 1.5 and 1.8 V, every
+release over a 120 us rise comes at 1.978 to 2.016 V, while over 160 us two
+samples release at 1.80 V with the node at 1.8 V (``make vref-slowest``,
+schematic). A slower reference must reach 0.6 V before the storage node
+charges.
+
+While VREF is below about 0.3 V (ff_hot) to 0.5 V (ss_cold), the limiter
+holds its shunt off so that a low VREF cannot pin VRECT. Nothing then clamps
+VRECT. The rectifier alone at -3 dBm with no load reaches 3.8 to 4.0 V, and
+its diodes see up to 1.55 V against their 1.32 V rating (``make
+limiter-vref``, extracted rectifier, VREF ramped over 10 us). VREF must
+therefore be present before RF power arrives. This is an open item in
+``signoff/pending`` until a clamp that holds without VREF is drawn.
+
+Without VREF nothing in the macro bounds VSTORE either. The pump's open
+output is about 2.9 times VRECT (3.80 to 3.87 V at a VRECT of 1.3 V and 4.63
+to 4.72 V at 1.6 V, ``signoff sim signoff/labhar.toml pump --corner
+tt,ss_cold,ff_hot --at vrect=1.3,1.6``, schematic), so the 3.3 V ceiling of
+the storage capacitor paragraph holds only with VREF present and the limiter
+clamping.
+
 After a late VREF the rail took about 130 us to regulate at ss_cold in a
-scratch run of the late-VREF testbench (schematic), which is described in
-the failure note Reset released by a late reference.
+scratch run of the late-VREF testbench (schematic) before the VREF-valid
+delay was added, as described in the failure note Reset released by a late
+reference.
 
 Trim
 ~~~~
