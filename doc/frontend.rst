@@ -154,24 +154,25 @@ off. The testbench quits when VRECT, the tap or the shunt current show that
 the limiter is not clamping.
 
 From ``signoff sim signoff/labhar.toml limiter_loop --corner
-tt,ss_cold,ff_hot -j 2 --out build/sim_limiter_loop``:
+tt,ss_cold,ff_hot -j 2 --out build/sim_loop_ext24``, with the 24 um Miller
+capacitor:
 
 ================  ==========================  =========  =========  =========
 Figure            Row (limit)                 tt         ss_cold    ff_hot
 ================  ==========================  =========  =========  =========
-pm_heavy_deg      limiter_pm_heavy (min 45)   60.0       61.3       58.9
-f_heavy_hz        printed only                2.04 MHz   1.55 MHz   2.71 MHz
+pm_heavy_deg      limiter_pm_heavy (min 45)   77.2       77.6       77.0
+f_heavy_hz        printed only                1.02 MHz   0.77 MHz   1.37 MHz
 ishunt_heavy_ua   printed only                80.2       66.7       93.7
-pm_light_deg      limiter_pm_light (min 45)   37.4       38.5       64.1
-f_light_hz        printed only                1.25 MHz   1.07 MHz   1.35 MHz
+pm_light_deg      limiter_pm_light (min 45)   57.5       60.0       77.3
+f_light_hz        printed only                0.74 MHz   0.61 MHz   0.81 MHz
 ishunt_light_ua   printed only                5.2        5.1        5.6
 dc_light_db       printed only                22.4       24.5       10.8
 ================  ==========================  =========  =========  =========
 
-The light row fails at tt and ss_cold and is on the pending list (see the
-failure note "Limiter loop margin at light shunt current"). Removing the
-Miller capacitor takes both margins below zero at tt (-39 and -10 degrees),
-which is the fault that these rows catch.
+With the earlier 16 um capacitor the light row failed at tt and ss_cold (37.4
+and 38.5 degrees, see the failure note "Limiter loop margin at light shunt
+current"). Removing the Miller capacitor takes both margins below zero at tt
+(-39 and -10 degrees), which is the fault that these rows catch.
 
 Limiter while VREF ramps in (limiter_vref)
 ------------------------------------------

@@ -83,7 +83,9 @@ XM4 gate d1 VRECT VRECT sg13_lv_pmos w=2u l=2u ng=1
 * off. 60u sinks 500 uA at 0.95 V of gate drive at ss_cold.
 XMS VRECT gate VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
 * Miller capacitor, splits the loop poles and lifts the gate on a VRECT jump
-XCM VRECT gate cap_cmim w=16u l=16u
+* 24u rather than 16u because at 5 uA the shunt's gain is only about 4 and the
+* split is weak. The capacitor then holds the crossover below the second pole.
+XCM VRECT gate cap_cmim w=24u l=24u
 
 * shunt held off until VREF is up
 * With VREF low the amplifier drives the shunt fully on, which pins VRECT near

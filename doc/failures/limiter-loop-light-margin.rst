@@ -34,9 +34,17 @@ capacitor the margins are -39 and -10 degrees at tt.
 
 Fix
 ---
-Not made, because the rectifier's circuit and layout are fixed in this
-change. Candidates are a nulling resistor in series with the Miller
-capacitor, a larger capacitor, or more amplifier current so that the gate
-node's pole moves up. Each must be checked against the clamp and diode
-stress rows and the VREF-low hold of the shunt. The row stays on the pending
-list until then.
+The Miller capacitor is now 24 by 24 um instead of 16 by 16 um (576 um2, one
+MIM unit). The crossover then falls below the second pole at light current,
+and the extracted margins are:
+
+=========  ==============  ==============  ==============  ==============
+corner     heavy margin    heavy crossing  light margin    light crossing
+=========  ==============  ==============  ==============  ==============
+tt         77.2 deg        1.02 MHz        57.5 deg        0.74 MHz
+ss_cold    77.6 deg        0.77 MHz        60.0 deg        0.61 MHz
+ff_hot     77.0 deg        1.37 MHz        77.3 deg        0.81 MHz
+=========  ==============  ==============  ==============  ==============
+
+The attempts and the clamp figures are in the attempt record "Limiter loop
+compensation".
