@@ -50,3 +50,26 @@ dc_light_db       22.4                   24.5                   10.8
 The operating point and the DC gain do not move with the capacitor. With the
 24 um capacitor the gain margin is 14.3 to 19.8 dB, and above 3 MHz the
 return ratio stays below -7 dB at every corner.
+
+Clamp and start-up
+------------------
+
+``signoff sim signoff/labhar.toml frontend --corner tt,ss_cold,ff_hot -j 2``
+with the extracted rectifier, before (``build/sim_frontend16``) and after
+(``build/sim_frontend24``). The start-up peak of VRECT comes from copies of
+the same decks that write VRECT (``build/sim_overshoot16`` and
+``build/sim_overshoot24``).
+
+====================  =====================  =====================  =====================
+Figure                tt                     ss_cold                ff_hot
+====================  =====================  =====================  =====================
+clamp, vrect_v        1.0542 / 1.0542 V      1.0598 / 1.0598 V      1.0467 / 1.0467 V
+diode_stress          0.878 / 0.858 V        0.961 / 0.940 V        0.772 / 0.755 V
+VRECT start-up peak   1.277 / 1.195 V        1.317 / 1.207 V        1.171 / 1.099 V
+====================  =====================  =====================  =====================
+
+The larger capacitor couples more of the rising VRECT onto the shunt gate, so
+the start-up peak falls by 0.07 to 0.11 V (at ss_cold it comes at 0.46
+instead of 0.50 us). At ss_cold VRECT is within 7 mV of its settled level
+from 1.0 us on in both cases, so the clamp windows from 1.8 us are not
+affected.
