@@ -17,9 +17,15 @@ BLOAD VRAIL 0 I = v(iprog)*tanh(v(VRAIL)/0.05)
 XBIAS VSTORE NBIAS PBIAS VCASC 0 labhar_bias
 XLDO VSTORE VREF VRAIL 0 0 0 VRAIL NBIAS VCASC 0 labhar_ldo
 
+* At ss_cold gmin and source stepping fail, and the default 10 us transient op
+* left the rail at 0.79 V and still rising at the step. We seed the rail and
+* the feedback node and run the transient op for 400 us, as the loop bench does.
+.nodeset v(VRAIL)=1.2 v(xldo.fb)=0.6
+
 .control
 set num_threads=1
 save v(VRAIL)
+optran 1 1 1 100n 400u 0
 tran 0.05u 300u 0 0.2u
 wrdata droop.dat v(VRAIL)
 
@@ -52,7 +58,11 @@ let overshoot_mv = 1000*(rail_max - rail_before)
 let rail_loaded = -1
 meas tran rail_loaded find v(VRAIL) at=199u
 let rail_dip = -1
-meas tran rail_dip min v(VRAIL) from=200u to=300u
+meas tran rail_dip min v(VRAIL) from=199u to=300u
+* the window holds the instant before the release, so no dip reads as zero
+if rail_dip gt rail_loaded
+  let rail_dip = rail_loaded
+end
 if rail_loaded lt 1.1 or rail_dip lt 0
   echo "droop: rail not regulated at 30 uA, or the release measure failed"
   quit 1

@@ -53,8 +53,17 @@ if rail_peak_v lt 0
   quit 1
 end
 
+* lowest rail once the ramp has ended, for the record
+let rail_after_v = -1
+meas tran rail_after_v min v(VRAIL) from=100u to=300u
+if rail_after_v lt 0
+  echo "startup: post-ramp measure failed"
+  quit 1
+end
+
 echo "rail_err_pct = $&rail_err_pct"
 echo "rail_peak_v = $&rail_peak_v"
+echo "rail_after_v = $&rail_after_v"
 .endc
 
 .end

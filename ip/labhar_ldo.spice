@@ -33,22 +33,28 @@ XCWF fb VSS cparasitic c=10f
 * slew boost
 * The tail current slews the Miller capacitor at about 5 mV/us at ss_cold,
 * but the pump can lift VSTORE at 35 mV/us, and the rail would then follow.
-* XMSP copies the feedback branch against 0.7 of the tail current. Once the
-* rail is about 60 mV high, slew rises and XMBO lifts the pass gate with 8
-* times the tail current. In regulation slew sits near ground and the boost
-* carries no current.
-XMSP slew mirror VSTORE VSTORE sg13_hv_pmos w=1u l=5u ng=1
-* the W/L of XMMD at a quarter of its area, to load the mirror node little
-XMSN slew NBIAS VSS VSS sg13_hv_nmos w=0.7u l=5u ng=1
-* 0.7 of XMTAIL. At 0.65 the boost fired on a load release and drove the rail
-* 150 to 180 mV low, and weaker boosts let the cold start-up overshoot.
-XMBS boost_src slew boost_tail VSS sg13_hv_nmos w=1u l=1u ng=1
-XMBT boost_tail NBIAS VSS VSS sg13_hv_nmos w=2u l=5u ng=2
-* two XMTAIL units
-XMBD boost_src boost_src VSTORE VSTORE sg13_hv_pmos w=1u l=2u ng=1
-XMBO gate boost_src VSTORE VSTORE sg13_hv_pmos w=4u l=2u ng=4
-* four times XMBD, 8 times the tail current, about 40 mV/us at ss_cold
-XCWS slew VSS cparasitic c=5f
+* We scale the boost with the storage edge rather than switching it on a
+* current ratio. Each sense capacitor passes its charging current through a
+* diode only while VSTORE rises, so on a steady node and on a load step the
+* boost carries no current.
+XCSENSEP sense_p VSS cap_cmim w=40u l=40u
+* 2.45 pF, a quarter of the Miller capacitor
+XMBD sense_p sense_p VSTORE VSTORE sg13_hv_pmos w=2u l=4u ng=1
+* about 86 nA at 35 mV/us
+XMBO gate sense_p VSTORE VSTORE sg13_hv_pmos w=6u l=4u ng=3
+* Three XMBD units lift the pass gate at three quarters of what the Miller
+* capacitor needs to follow VSTORE, and the OTA supplies the rest. Four units
+* held the rail flatter during the ramp but left it 90 mV low once the ramp
+* ended, because the diode keeps conducting while its capacitor settles.
+XCSENSEN VSTORE sense_n cap_cmim w=40u l=40u
+* same unit, its charging current into XMFD
+XMFD sense_n sense_n VSS VSS sg13_hv_nmos w=1u l=5u ng=1
+* unit of XMTAIL
+XMFO tail sense_n VSS VSS sg13_hv_nmos w=4u l=5u ng=4
+* Four units add about 345 nA to the tail during the ramp. That lets the OTA
+* pull the gate down while the rail is still in dropout and trim XMBO within
+* its mismatch. A larger tail boost starves the mirror at low VSTORE and
+* drives the gate too low before the rail reaches regulation.
 
 * divider, 1.2 Mohm from VRAIL with a 4-bit trim in the top leg
 * Each trim bit shorts 2^k units of 6 kohm (one 0.5 % step) next to VRAIL, so

@@ -17,3 +17,5 @@ ff_hot (3.3 V)            1.264 V   0.011 %
 ========================  ========  ==============
 
 The boost's comparator adds about 45 nA at tt to the quiescent current.
+
+The comparator was later replaced by a boost that scales with the storage edge, because its threshold moved with device mismatch (Slew boost threshold under mismatch).
