@@ -38,3 +38,5 @@ A gate lift alone, with a capacitor to ground and four XMBD units (the whole Mil
 That settling current decays as one over time. After the trim testbench's 500 us storage ramp the rail still reads 1.7 mV low at tt and 2.5 mV low at ss_cold when it is measured 200 us later, and the trimmed error is 0.14 % and 0.24 % against 0.01 % and 0.03 % before.
 
 The droop testbench's operating point fails at ss_cold, and its default transient fallback now left the rail at 0.79 V and still rising at the load step. The testbench seeds the rail and runs a 400 us transient operating point, as the loop testbench does. Its release window also starts just before the release, so a release without a dip reads exactly zero.
+
+The whole core's operating point at ss_cold is still open with this boost (Whole-core operating point with the edge-scaled boost).
