@@ -27,6 +27,15 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 + v(xcore.xldo.gate)=1.3 v(xcore.xldo.fb)=0.6 v(xcore.xldo.tail)=0.49 v(xcore.xldo.mirror)=1.09
 + v(xcore.xldo.drain_ref)=0.83 v(xcore.xldo.drain_fb)=0.83
 
+* sense node ties
+* The LDO's sense nodes see only a diode at zero current in the operating
+* point, and at ss_cold the search then ends on the unpowered state or stops
+* on a time step too small. 1 Gohm puts them at rest (sense_p at VSTORE,
+* sense_n at ground) and takes under 1 nA from the boost. 10 Gohm no longer
+* lands at ss_cold.
+Rsense_p xcore.xldo.sense_p VSTORE 1G
+Rsense_n xcore.xldo.sense_n 0 1G
+
 .control
 set num_threads=1
 save v(VSTORE) v(VRAIL) v(NRST) v(xcore.VRECT)

@@ -28,6 +28,12 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 + v(xcore.xldo.gate)=1.47 v(xcore.xldo.fb)=0.6 v(xcore.xldo.tail)=0.42 v(xcore.xldo.mirror)=1.345
 + v(xcore.xldo.drain_ref)=0.63 v(xcore.xldo.drain_fb)=0.63
 
+* LDO sense nodes tied at rest, as in the chain testbench
+* Without them the ss_cold search ends with the reset asserted and the rail
+* at 1.13 V.
+Rsense_p xcore.xldo.sense_p VSTORE 1G
+Rsense_n xcore.xldo.sense_n 0 1G
+
 * The bench averages over whole bursts of the enable from 0.75 to 1.5 us.
 .control
 set num_threads=1

@@ -39,4 +39,4 @@ That settling current decays as one over time. After the trim testbench's 500 us
 
 The droop testbench's operating point fails at ss_cold, and its default transient fallback now left the rail at 0.79 V and still rising at the load step. The testbench seeds the rail and runs a 400 us transient operating point, as the loop testbench does. Its release window also starts just before the release, so a release without a dip reads exactly zero.
 
-The whole core's operating point at ss_cold is still open with this boost (Whole-core operating point with the edge-scaled boost).
+The whole core's operating point at ss_cold needed its sense nodes tied in the testbenches (Whole-core operating point with the edge-scaled boost).
