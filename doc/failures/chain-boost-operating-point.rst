@@ -41,7 +41,7 @@ A global shunt (``.option rshunt=1e12``) also lands the chain at all three corne
 Results
 -------
 
-With the ties the chain's figures match the comparator boost's last run, and the model's reference gives the same storage current over its window. The columns are tt, ss_cold and ff_hot.
+With the ties the chain's figures match the comparator boost's last run, and the model's reference gives the same storage current over its window. At tt, where the reference also lands without ties, they move its current from 9.4190 to 9.4194 uA. The columns are tt, ss_cold and ff_hot.
 
 ==============================  ========================  ========================
 Figure                          Comparator boost          Edge-scaled boost, tied
