@@ -18,14 +18,13 @@ Bload VRAIL 0 I=10u*tanh(v(VRAIL)/0.05)
 XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 
 * reset state as reached from below (storage node under the 2.0 V trip)
-.ic v(VSTORE)=1.8 v(xcore.xpor.hold)=1.8 v(NRST)=0
+* The reset's delay capacitor starts full, as after a long valid VREF, because
+* with it free the search stops the same way at ss_cold.
+.ic v(VSTORE)=1.8 v(xcore.xpor.hold)=1.8 v(NRST)=0 v(xcore.xpor.vref_ok)=1.8
 * The bias and LDO nodes get nodesets at the operating point that the
 * corners reach, because at ff_hot the search otherwise stops on a time step
 * too small in the pump's isolation diodes. At tt, ss_cold and ff_hot the
 * start lands on the same point with and without them where both converge.
-* The reset's VREF-valid nodes get nodesets too, because without them the
-* search stops the same way at ss_cold.
-.nodeset v(xcore.xpor.vref_ok)=1.8 v(xcore.xpor.vref_low)=0 v(xcore.xpor.release)=0
 .nodeset v(VRAIL)=1.2 v(xcore.NBIAS)=0.61 v(xcore.PBIAS)=0.87 v(xcore.VCASC)=1.53
 + v(xcore.xldo.gate)=1.3 v(xcore.xldo.fb)=0.6 v(xcore.xldo.tail)=0.49 v(xcore.xldo.mirror)=1.09
 + v(xcore.xldo.drain_ref)=0.83 v(xcore.xldo.drain_fb)=0.83

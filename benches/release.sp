@@ -43,7 +43,11 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 * tens of microseconds. Bias and LDO nodes get one as in the store bench.
 * The operating point is a direct one, because a transient operating point
 * (optran) does not hold the storage node at its .ic and lets it run down.
-.ic v(VSTORE)={v_start} v(xcore.xpor.hold)={v_start} v(NRST)=0
+* The reset's delay capacitor starts full, as after a long valid VREF, and the
+* LDO's sense nodes are tied at rest as in the chain testbench.
+.ic v(VSTORE)={v_start} v(xcore.xpor.hold)={v_start} v(NRST)=0 v(xcore.xpor.vref_ok)={v_start}
+Rsense_p xcore.xldo.sense_p VSTORE 1G
+Rsense_n xcore.xldo.sense_n 0 1G
 .nodeset v(VRAIL)=1.2 v(xcore.VRECT)=0 v(xcore.NBIAS)=0.65 v(xcore.PBIAS)=1.2 v(xcore.VCASC)=1.35
 + v(xcore.xldo.gate)=1.47 v(xcore.xldo.fb)=0.6 v(xcore.xldo.tail)=0.42 v(xcore.xldo.mirror)=1.345
 + v(xcore.xldo.drain_ref)=0.63 v(xcore.xldo.drain_fb)=0.63

@@ -23,7 +23,10 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 * set here rather than left to the operating point. The rail and the LDO get
 * node sets only, because a rail forced by .ic feeds the load from its 300 pF
 * for tens of microseconds.
-.ic v(xcore.xpor.hold)=0
+* The reset's delay capacitor starts full, as after a long valid VREF.
+* Without it the operating point at ss_cold found it empty and the reset
+* asserted, which the reference's checks do not catch.
+.ic v(xcore.xpor.hold)=0 v(xcore.xpor.vref_ok)={v_store}
 .nodeset v(VRAIL)=1.2 v(xcore.VRECT)=0 v(xcore.NBIAS)=0.65 v(xcore.PBIAS)=1.2 v(xcore.VCASC)=1.35
 + v(xcore.xldo.gate)=1.47 v(xcore.xldo.fb)=0.6 v(xcore.xldo.tail)=0.42 v(xcore.xldo.mirror)=1.345
 + v(xcore.xldo.drain_ref)=0.63 v(xcore.xldo.drain_fb)=0.63
