@@ -152,8 +152,11 @@ which names its runs in each title. All are at the typical corner.
 .. figure:: img/droop.png
 
    The rail under a 10 to 30 uA load step and back, 2 ns edges (schematic,
-   droop testbench at tt). On the release the LDO's slew boost fires and
-   the rail dips below its level for about 20 us (project row release_dip).
+   droop testbench at tt, this revision). The step pulls the rail down by
+   67 mV. On the release the rail overshoots to 1.263 V and settles within
+   about 50 us without dipping below its level (project rows release_dip
+   and release_dip_mc), because the edge-scaled slew boost does not act on
+   a load step.
 
 .. figure:: img/loop.png
 
@@ -276,8 +279,10 @@ Start-up sequence
    draw no more than its reset current.
 #. The rail rises with the storage node and regulates once the storage node
    passes the rail plus the LDO's dropout.
-#. At about 2.0 V on the storage node NRST rises. The MCU starts at code 8,
-   the untrimmed rail, and writes its trim code.
+#. At about 2.0 V on the storage node NRST rises, provided VREF has been
+   valid for the reset's delay (37 to 153 us, see VREF). The MCU starts at
+   code 8, the untrimmed rail, and writes its trim code. While NRST is low
+   the trim register ignores TRIM_WE and TRIM_D.
 #. The MCU must keep its average load within what the chain delivers at the
    field strength present. If the storage node falls to about 1.7 V, NRST is
    asserted again and the sequence restarts from step 2.

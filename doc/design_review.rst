@@ -296,3 +296,107 @@ table, from the run named there.
        figures and CPU before and after in the README (This revision);
        ``.ci/run`` on a clean clone of revision 6864493: 27.6 minutes on
        8 cores and 96.1 minutes emulated on 2 cores, both SIGNOFF PASS
+
+Protections under real conditions
+---------------------------------
+
+The review of the third landing found two protections that fail under real
+conditions and listed smaller items. The rows below give the answer to each
+and the run that covers it. Figures are from the runs named in the README
+(This revision: protections under real conditions).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - With VREF ramped from 0 to 0.6 V instead of stepped, the reset
+       released at 1.55 to 1.65 V (node held at 1.5 V, 100 us ramp) and
+       at 1.80 to 1.82 V with NRST up to 0.57 V before it (1.8 V, 10 us),
+       because the late-VREF gate opened near 0.45 V while the released
+       tap lies above 0.6 V.
+     - serious
+     - The gate on VREF became a VREF-valid detector (XMQ against a copy
+       of the bias current, with a source resistor whose PTAT drop narrows
+       its spread to 0.38 to 0.56 V over the corners). While VREF is below
+       it, the detector empties a 2.4 pF MIM capacitor, and a quarter copy
+       of the bias current charges it once VREF has passed. The capacitor
+       drives XMEN in the release path, so hold and the hysteresis switch
+       wait 37 us (ff_hot) to 153 us (ss_cold) after VREF is valid, and a
+       VREF that falls back starts the delay again. Four MOS added.
+     - por_vref rows reset_rise_late_vref and reset_hold_late_vref with
+       VREF stepped and ramped over 10 and 100 us, node at 1.2, 1.5 and
+       1.8 V, every corner; reset_rise_late_vref_mc (30 samples at tt and
+       ff_hot, 100 us ramp, 1.8 V); the slowest accepted rise in the
+       datasheet (VREF); failure note Reset released by a ramped reference
+   * - M1
+     - The limiter is a feedback amplifier and no bench showed its
+       stability.
+     - minor
+     - ``benches/limiter_loop.sp`` feeds the extracted rectifier from its
+       loaded Thevenin source with RF quiet and opens the loop by the
+       return ratio at the amplifier. With the pump taking all but 5 uA of
+       the shunt, the first run gave 37.4 degrees at tt and 38.5 at
+       ss_cold, because the shunt's gain is too low there for the 0.38 pF
+       Miller capacitor to split the poles. The Miller capacitor is now
+       24 um square (0.86 pF), drawn in the same place.
+     - project rows limiter_pm_heavy and limiter_pm_light at every corner
+       (extracted); record Limiter loop margin; failure note Limiter loop
+       margin at light shunt current
+   * - M2
+     - The trim register's inputs had no defined level while the MCU is
+       held in reset.
+     - minor
+     - TRIM_WE and TRIM_D are gated with NRST in the RTL, so the data side
+       of every flop sees 0 in reset. CLK is not gated, because the
+       asynchronous reset holds the flops and a gated clock would put an
+       edge on the release.
+     - logic bench (logic_bench): inputs driven to z and x in reset on the
+       RTL and the routed netlist; flow rows and trim_lvs
+   * - M3
+     - R5 gave the enable ratio as 0.353, the merged-wells patch named the
+       pump stage, and ``scripts/lmatch.py`` read the kit from a fixed
+       path.
+     - minor
+     - R5 gives 0.370 with the measured stop and start ratios. The patch
+       names the rectifier stage. ``scripts/lmatch.py``,
+       ``scripts/rect_thevenin.py`` and ``scripts/limiter_sweep.py`` read
+       the kit from ``$PDK_ROOT`` and stop if it is missing.
+     - reading; the merged-wells fault runs in the rectifier's
+       configuration
+   * - M4
+     - The datasheet said that the pump never takes the node above 3.3 V,
+       which holds only with VREF present.
+     - minor
+     - The datasheet's VREF paragraph says what bounds VSTORE and VRECT
+       without VREF. With VREF low the limiter holds its shunt off and
+       nothing clamps VRECT (3.8 to 4.0 V unloaded, diode stress up to
+       1.55 V), so VREF must be present before RF power arrives. This stays
+       open in ``signoff/pending`` (limiter_vref_low).
+     - ``make limiter-vref`` (extracted, outside CI); pump testbench at
+       VRECT 1.3 and 1.6 V
+   * - R20
+     - The LDO's slew boost switched at 0.70 of the tail current, set by
+       small unmatched devices. With 30 mismatch samples the rail dipped up
+       to 180 mV after a 30 to 10 uA release at tt (3 of 30 over 150 mV),
+       and peaked at up to 1.40 V during the cold 3.3 V storage ramp.
+     - serious
+     - The boost now scales with the storage edge and has no threshold. A
+       2.45 pF MIM capacitor charges through a PMOS diode only while VSTORE
+       rises, and three units of that diode lift the pass gate at three
+       quarters of what the Miller capacitor needs. A second capacitor into
+       an NMOS diode adds up to four tail units to the OTA during the ramp.
+       On a steady node or a load step neither diode conducts. The LDO has
+       16 MOS instead of 18. The whole-core testbenches tie the two sense
+       nodes to their rest levels with 1 Gohm, because the operating point
+       otherwise ends on the unpowered state at ss_cold (failure note
+       Whole-core operating point with the edge-scaled boost).
+     - project rows release_dip_mc (30 samples at tt) and
+       startup_rail_peak_cold_full_mc (30 samples at ss_cold, 3.3 V), with
+       droop, release_dip, the start-up rows, pm_light and pm_heavy; failure
+       note Slew boost threshold under mismatch

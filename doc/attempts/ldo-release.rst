@@ -27,14 +27,14 @@ XMSN 0.7, boost 4x                 58.7    37.6     56.8    1.296     1.282     
 XMSN 0.75, boost 4x                30.6    26.7     0       1.309     1.297     1.711
 XMSN 0.65, boost 6x                117.2   71.2     140.4   1.274     1.265     1.360
 XMSN 0.7, boost 8x (kept)          115.3   81.0     112.5   1.281     1.278     1.302
-added pull-down boost              the two boosts ran as a limit cycle, about 200 mV peak to peak
+added pull-down boost              cycled  cycled   cycled  not run   not run   not run
 =================================  ======  =======  ======  ========  ========  ==============
 
 A stronger boost and a higher threshold each stop the dip, but the cold
 start-up with a full storage node then lifts the rail past 1.32 V, because
 its ramp needs the full boost early. A second boost that pulls the gate
-down when the rail is low ran against the first as a limit cycle and was
-dropped. The kept change puts the threshold at 0.7 of the tail current and
+down when the rail is low ran against the first as a limit cycle of about
+200 mV peak to peak and was dropped. The kept change puts the threshold at 0.7 of the tail current and
 leaves the boost at eight times the tail.
 
 With it the whole testbenches gave release_dip 115.3 mV at tt, 81.0 mV at
