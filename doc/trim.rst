@@ -154,9 +154,10 @@ failures (RTL and gate)            0         0
 Checks in each run                 66
 ================================== ========= ==========
 
-The flow bench took 2 min 45 s of wall time (3 min 21 s of user CPU, two
-threads), and the logic bench 44 to 54 s over two runs, most of it the
-flow up to the netlist.
+With the earlier 10-cell register the flow bench took 2 min 45 s of wall
+time (3 min 21 s of user CPU, two threads), and the logic bench 44 to 54 s
+over two runs, most of it the flow up to the netlist. These times were not
+measured again for twelve cells.
 Synthesis gives twelve cells before buffering in the 3,600 um2 core.
 
 The deliberate test bug ``tests/faults/trim_reset_zero.patch`` writes the
