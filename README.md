@@ -173,11 +173,18 @@ diode adds tail current, so there is no threshold left to mismatch and a
 load step draws nothing from it (failure note Slew boost threshold under
 mismatch). The LDO has 16 MOS instead of 18. In block runs (schematic, 30
 samples) the release dip is 0 mV in every sample and the cold 3.3 V peak
-1.222 to 1.249 V. The whole-core testbenches tie the two sense nodes to
-their rest levels with 1 Gohm, and start the reset's delay capacitor full,
-because without them the chain's operating point at ss_cold ended on the
-unpowered state or on a time step too small (failure note Whole-core
-operating point with the edge-scaled boost).
+1.222 to 1.249 V. The chain testbenches and the model's reference tie
+the two sense nodes to their rest levels with 1 Gohm, which takes under
+1 nA from the boost, because without them the chain's operating point at
+ss_cold ended on the unpowered state or on a time step too small (failure
+note Whole-core operating point with the edge-scaled boost). With the
+reset's new delay capacitor as well, the chain testbenches also start that
+capacitor full (an initial condition, as after a long valid VREF), and the
+model's reference starts from a 500 us transient operating point with no
+RF, as the store testbench does. Its search for a DC point had found the
+delay capacitor empty at ss_cold, with the reset asserted, and ended off
+regulation at ff_hot, where the rail fell by 6.5 mV over the window and
+the CI run of revision f38357f voided it.
 
 | LDO block runs (schematic), before / after | tt | ss_cold | ff_hot |
 |---|---|---|---|
