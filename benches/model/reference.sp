@@ -23,7 +23,8 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 * set here rather than left to the operating point. The rail and the LDO get
 * node sets only, because a rail forced by .ic feeds the load from its 300 pF
 * for tens of microseconds.
-.ic v(xcore.xpor.hold)=0
+* The reset's delay capacitor starts full, as after a long valid VREF.
+.ic v(xcore.xpor.hold)=0 v(xcore.xpor.vref_ok)={v_store}
 .nodeset v(VRAIL)=1.2 v(xcore.VRECT)=0 v(xcore.NBIAS)=0.65 v(xcore.PBIAS)=1.2 v(xcore.VCASC)=1.35
 + v(xcore.xldo.gate)=1.47 v(xcore.xldo.fb)=0.6 v(xcore.xldo.tail)=0.42 v(xcore.xldo.mirror)=1.345
 + v(xcore.xldo.drain_ref)=0.63 v(xcore.xldo.drain_fb)=0.63
@@ -38,11 +39,12 @@ Rsense_n xcore.xldo.sense_n 0 1G
 .control
 set num_threads=1
 
-* As in the store testbench, the operating point is a 500 us transient with
-* no RF. The search for a DC point found the reset's delay capacitor empty
-* at ss_cold and ended off regulation (rail 1.2086 V and falling) at ff_hot,
-* and the run's checks catch only the second.
-optran 0 0 0 0.1u 500u 0
+* Where the search for a DC point fails (ff_hot), ngspice falls back to a
+* 500 us transient with no RF, long enough for the rail and the reset's delay
+* to settle. Its default 10 us fallback ended off regulation there. A
+* transient start at every corner is not used, because at ss_cold it leaves
+* the pump's inner nodes to settle into the averaging window.
+optran 1 1 1 0.1u 500u 0
 
 save v(xcore.VRECT) v(xcore.xosc.en) v(xcore.CLK) v(VRAIL) v(NRST) i(Vhold)
 tran 50p 1.5u 0 50p
