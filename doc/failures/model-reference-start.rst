@@ -12,8 +12,17 @@ but moved ff_hot to ngspice's transient fallback, which ended with the rail
 at 1.2086 V and falling. The CI run of revision f38357f voided model_agree
 there, because the rail drifted by 6.5 mV over the averaging window.
 
-The reference now starts from a 500 us transient operating point with no
-RF, as the store testbench does. The delay capacitor fills and the LDO
-settles inside it at every corner. In 0.2 us runs of the generated decks the
-rail then sat at 1.1999, 1.1995 and 1.2004 V (tt, ss_cold, ff_hot) and moved
-by under 3 uV, with NRST released.
+A 500 us transient operating point with no RF at every corner, as the store
+testbench uses, was tried next (CI run of revision aa9a87f). It held the
+rail at 1.1999, 1.1995 and 1.2004 V and released the reset, but at ss_cold
+the pump's inner nodes then settled into the averaging window: the net
+current into the node swung from -22 to +7.4 uA between 0.8 and 1.4 us, the
+window's average was 1.59 uA against 7.57 uA before, and model_agree read
+375.9%. The store testbench does not show this because it settles for
+1.5 us before its window.
+
+The reference now keeps the DC search with the delay capacitor started full
+(an initial condition at v_store), which lands at tt and ss_cold, and
+``optran 1 1 1 0.1u 500u 0`` makes the fallback where the search fails
+(ff_hot) a 500 us transient with no RF, long enough for the rail and the
+delay to settle.

@@ -178,13 +178,16 @@ the two sense nodes to their rest levels with 1 Gohm, which takes under
 1 nA from the boost, because without them the chain's operating point at
 ss_cold ended on the unpowered state or on a time step too small (failure
 note Whole-core operating point with the edge-scaled boost). With the
-reset's new delay capacitor as well, the chain testbenches also start that
-capacitor full (an initial condition, as after a long valid VREF), and the
-model's reference starts from a 500 us transient operating point with no
-RF, as the store testbench does. Its search for a DC point had found the
-delay capacitor empty at ss_cold, with the reset asserted, and ended off
-regulation at ff_hot, where the rail fell by 6.5 mV over the window and
-the CI run of revision f38357f voided it.
+reset's new delay capacitor as well, the chain testbenches and the model's
+reference also start that capacitor full (an initial condition, as after a
+long valid VREF). Where the reference's search for a DC point still fails
+(ff_hot), it falls back to a 500 us transient with no RF instead of
+ngspice's default 10 us, which had ended off regulation and made the CI run
+of revision f38357f void model_agree at ff_hot. A 500 us transient start at
+every corner was tried in the CI run of revision aa9a87f and dropped,
+because at ss_cold it left the pump's inner nodes settling into the
+averaging window and gave 375.9% (failure note Model reference start with
+the reset's delay and the edge-scaled boost).
 
 | LDO block runs (schematic), before / after | tt | ss_cold | ff_hot |
 |---|---|---|---|
