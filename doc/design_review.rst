@@ -253,7 +253,10 @@ table, from the run named there.
        46.5 minutes and 319.5 CPU-minutes on a clean clone of revision
        3831855; after the redraw of R25, 27.6 minutes and 186.5
        CPU-minutes on 8 cores (revision 6864493), so the CPU aim is still
-       missed by 3.6%
+       missed by 3.6%; after the 30 ps step cap and the shorter front-end
+       runs of the protections revision, 22.9 minutes and 164.0
+       CPU-minutes on 8 cores (revision feb29b6), with the 2-core
+       emulation not run on that revision
    * - R21
      - charge_reset_hold held NRST under 0.3 V in the osc run, but NRST
        comes from an inverter on a rail that reaches only about 0.1 V

@@ -38,11 +38,12 @@ trim register in `rtl/` through Icarus and the kit's OpenROAD flow
 ## Results
 
 The figures below come from the whole `.ci/run` on a clean clone of revision
-6864493 (8 cores, empty HOME, `signoff run` on both configurations), which
+feb29b6 (8 cores, empty HOME, `signoff run` on both configurations), which
 ended SIGNOFF PASS on both. Later commits change documents only. The datasheet's
 [characteristics table](doc/datasheet.rst) gives every row at every corner
 from the same run. The worst corner is given, with the typical figure beside
-it, and mismatch rows ran 30 fixed-seed samples at tt. Source names what was
+it, and mismatch rows ran 30 fixed-seed samples at the corner that they name
+(tt unless another is given). Source names what was
 simulated: "extracted" is the drawn rectifier alone, "sch + rect" the other
 blocks' schematics with the rectifier's extracted netlist, "sch" schematics
 only, "model" the real-number model with its parameters from block runs of
@@ -51,42 +52,47 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
 | rect_clamp (rectifier alone) | at most 1.1 V | 1.054 V | 1.060 V (ss_cold) | extracted |
-| harvest_typ, harvest (storage rise, last 2 us) | at least 0 mV | 1.85 mV | 1.59 mV (ss_cold) | sch + rect |
-| rail_typ, rail_hold (rail error) | at most 3 % | 0.19 % | 0.22 % (ff_hot) | sch + rect |
+| harvest_typ, harvest (storage rise, last 2 us) | at least 0 mV | 1.86 mV | 1.59 mV (ff_hot) | sch + rect |
+| rail_typ, rail_hold (rail error) | at most 3 % | 0.19 % | 0.21 % (ff_hot) | sch + rect |
 | ripple | at most 15 mV | 1.44 mV | 1.44 mV (tt) | sch + rect |
-| rail_trim | at most 3 % | 0.009 % | 0.051 % (ff_hot) | sch |
+| rail_trim | at most 3 % | 0.14 % | 0.24 % (ss_cold) | sch |
 | rail_trim_mc | at most 3 % | | 0.26 % (tt, 30 samples) | sch |
-| droop | at most 150 mV | 67.1 mV | 67.1 mV (tt) | sch |
-| pm_light | at least 45 deg | 66.4 deg | 54.7 deg (ff_hot) | sch |
-| pm_heavy | at least 45 deg | 86.0 deg | 82.3 deg (ff_hot) | sch |
-| reset_rise | 1.92 to 2.08 V | 2.011 V | 2.019 V (ss_cold) | sch |
+| droop | at most 150 mV | 67.0 mV | 67.0 mV (tt) | sch |
+| pm_light | at least 45 deg | 66.3 deg | 54.7 deg (ff_hot) | sch |
+| pm_heavy | at least 45 deg | 86.1 deg | 82.4 deg (ff_hot) | sch |
+| reset_rise | 1.92 to 2.08 V | 2.012 V | 2.018 V (ss_cold) | sch |
 | reset_fall | 1.62 to 1.78 V | 1.689 V | 1.685 V (ss_cold) | sch |
-| reset_rise_mc | 1.92 to 2.08 V | | 1.982 to 2.022 V (tt) | sch |
-| reset_fall_mc | 1.62 to 1.78 V | | 1.667 to 1.696 V (tt) | sch |
-| reset_hold | at most 0.3 V | 0.26 mV | 0.34 mV (ss_cold) | sch |
-| idle_power | at most 20 uW | 7.54 uW | tt only | sch + rect |
+| reset_rise_mc | 1.92 to 2.08 V | | 1.988 to 2.029 V (tt) | sch |
+| reset_fall_mc | 1.62 to 1.78 V | | 1.667 to 1.703 V (tt) | sch |
+| reset_hold | at most 0.3 V | 0.25 mV | 0.34 mV (ss_cold) | sch |
+| idle_power | at most 20 uW | 7.78 uW | tt only | sch + rect |
 | clamp | at most 1.1 V | 1.054 V | 1.060 V (ss_cold) | sch + rect |
-| diode_stress | at most 1.32 V | 0.878 V | 0.961 V (ss_cold) | sch + rect |
+| diode_stress | at most 1.32 V | 0.858 V | 0.940 V (ss_cold) | sch + rect |
 | storage_max (vrect 1.1 V) | at most 3.3 V | 3.270 V | 3.289 V (ss_cold) | sch |
-| ldo_startup | at most 3 % | 0.010 % | 0.052 % (ff_hot) | sch |
+| ldo_startup | at most 3 % | 0.156 % | 0.242 % (ss_cold) | sch |
 | osc_startup (real front end, from 0 V) | at least 5 cycles | 29 | 16 (ss_cold) | sch + rect |
-| model_agree | at most 20 % | 18.9 % | 18.9 % (tt); 0.8 % ss_cold, 1.2 % ff_hot | model against sch + rect |
+| model_agree | at most 20 % | 19.2 % | 19.2 % (tt); 0.4 % ss_cold, 1.3 % ff_hot | model against sch + rect |
 | logic_bench (failures) | 0 | 0 | no corners | logic |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.461, 0.193 ns | no corners | logic |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.442, 0.187 ns | no corners | logic |
 | flow_violations | 0 | 0 | no corners | logic |
 | regulate_m6dbm (stretch) | at most 3 % | 0.06 % | 0.15 % (ss_cold) | sch + rect |
 | regulate_m6dbm_storage (stretch) | at least 0 mV | -0.70 mV | -1.21 mV (ss_cold), missed | sch + rect |
-| store_past_reset (project, 2.1 V) | at least 5 uA | 9.27 uA | 6.73 uA (ff_hot) | sch + rect |
-| pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.4 uA (ss_cold) | sch + rect |
-| model_release (project, 10 nF) | at most 4160 us | 977 us | 1124 us (ss_cold) | model |
-| charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.158 V | 0.088 V (ss_cold) | sch + rect |
-| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 9.5 mV (ss_cold) | sch + rect |
-| startup_rail_peak (project) | at most 1.32 V | 1.281 V | 1.281 V (tt) | sch |
-| startup_rail_peak_cold_full (project) | at most 1.32 V | | 1.302 V (ss_cold, 3.3 V) | sch |
-| reset_rise_late_vref (project) | 1.92 to 2.08 V | 2.011 V | 2.004 to 2.020 V | sch |
-| reset_hold_late_vref (project) | at most 0.3 V | 0.25 mV | 0.35 mV | sch |
+| store_past_reset (project, 2.1 V) | at least 5 uA | 9.30 uA | 6.69 uA (ff_hot) | sch + rect |
+| pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.5 uA (ss_cold) | sch + rect |
+| model_release (project, 10 nF) | at most 4160 us | 979 us | 1129 us (ss_cold) | model |
+| charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.177 V | 0.171 V (ss_cold) | sch + rect |
+| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 9.0 mV (ss_cold) | sch + rect |
+| startup_rail_peak (project) | at most 1.32 V | 1.239 V | 1.242 V (ff_hot) | sch |
+| startup_rail_peak_cold_full (project) | at most 1.32 V | | 1.236 V (ss_cold, 3.3 V) | sch |
+| reset_rise_late_vref (project, VREF stepped and ramped over 10 and 100 us) | 1.92 to 2.08 V | 2.012 V | 2.005 to 2.018 V | sch |
+| reset_hold_late_vref (project, same points) | at most 0.3 V | 0.25 mV | 0.35 mV | sch |
 | ota_pair_vds (project) | at least 0.1 V | 0.216 V | 0.136 V (ss_cold) | sch |
-| release_dip (project) | at most 150 mV | 115.5 mV | 115.5 mV (tt) | sch |
+| release_dip (project) | at most 150 mV | 0 mV | 0 mV | sch |
+| reset_rise_late_vref_mc (project, 100 us ramp at 1.8 V) | 1.92 to 2.08 V | | 1.983 to 2.029 V (tt and ff_hot, 30 samples each) | sch |
+| release_dip_mc (project) | at most 150 mV | | 0 mV (tt, 30 samples) | sch |
+| startup_rail_peak_cold_full_mc (project) | at most 1.32 V | | 1.222 to 1.249 V (ss_cold, 3.3 V, 30 samples) | sch |
+| limiter_pm_heavy (project) | at least 45 deg | 77.2 deg | 77.0 deg (ff_hot) | extracted |
+| limiter_pm_light (project) | at least 45 deg | 57.5 deg | 57.5 deg (tt) | extracted |
 | trim_lvs (project) | 0 errors | 0 | no corners | logic |
 
 The planted faults ran in the same CI run, and each was caught. The
@@ -351,7 +357,7 @@ from the run folders' simulator processes sampled every 5 s:
 | startup, cold full peak | 1.3022 V | 1.3021 V | |
 
 The model bench's changes, compared on the CI runs of revision 904eaba and
-of revision 6864493 (this one), which differ only in them:
+of revision 6864493 (the revision before this one), which differ only in them:
 
 | Change | Figures before, after (tt / ss_cold / ff_hot) | Time before, after |
 |---|---|---|
@@ -432,53 +438,61 @@ What moved, and why:
 
 ## Simulation time
 
-`.ci/run` on a clean clone of revision 6864493, with an empty HOME and
+`.ci/run` on a clean clone of revision feb29b6, with an empty HOME and
 CI=true (later commits change documents only):
 
 | Machine | Wall time | User CPU (`time bash .ci/run`) | Aim |
 |---|---|---|---|
-| 8 cores | 1657.9 s (27.6 minutes; CI's own count 1656 s) | 186.5 CPU-minutes | 30 minutes and 180 CPU-minutes |
-| 2 cores, emulated (`taskset -c 0,1`, MODEL_JOBS=2) | 5764.6 s (96.1 minutes; CI's own count 5762 s) | 185.9 CPU-minutes | 100 minutes, within CI's cut-off of 120 |
+| 8 cores | 1371.5 s (22.9 minutes) | 164.0 CPU-minutes | 30 minutes and 180 CPU-minutes |
+| 2 cores, emulated | not run on this revision | | 100 minutes, within CI's cut-off of 120 |
 
-Both runs ended SIGNOFF PASS on both configurations with the same figures
-(their `values.csv` files are equal). The wall times meet both bars, the
-2-core one with 3.9 minutes to spare, about 4%. The user time misses the aim
-of 180 CPU-minutes by 6.5 CPU-minutes (3.6%); no change that would close it
-without moving a figure was found in this revision. During the first 10
-minutes of the 2-core run, `make release` and `make rect-thevenin` ran on
-cores 2 to 6 of the same machine.
+The run ended SIGNOFF PASS on both configurations. The 2-core emulation
+was not run on this revision. The CPU time divided by two gives 82 minutes
+of simulation, and the emulation of revision 6864493 took 96.1 minutes for
+185.9 CPU-minutes, so about 85 minutes is expected, but no run shows it.
 
-Before the redraw the same CI took 2788 s (46.5 minutes) and 319.5
-CPU-minutes on 8 cores (revision 3831855) and 7634 s (127 minutes) and 245
-CPU-minutes emulated on 2 cores. The CI run of revision 904eaba (the redraw
-alone, 8 cores) took 1809 s and 196.8 CPU-minutes, and that of revision
-6004146 (with the shorter model reference and held-rectifier runs and a
-5 ms charge limit) 1817 s and 200.6 CPU-minutes, so two runs of nearly the
-same work differ by about 2% of user time on this machine.
+The CPU time of the same work varies with the load on the machine's host.
+Two earlier CI runs of this revision's circuits, each with the 2-core
+emulation running beside it on the same machine (the 8-core run on cores 2
+to 7), took 192.3 CPU-minutes (revision f38357f, 34.9 minutes of wall time
+on 6 cores, void at ff_hot as the failure note Model reference start with
+the reset's delay and the edge-scaled boost records). The run of revision
+aa9a87f failed model_agree at ss_cold and was stopped, with no time taken. Revision 6864493 took 186.5
+CPU-minutes on 8 cores and 185.9 emulated on 2. The savings of this
+revision (the 30 ps step cap and the shorter frontend and rect runs, below)
+account for about 18 CPU-minutes at that machine's speed, and the new rows
+(the ramped VREF points, three mismatch rows and the limiter loop) and the
+reset's four MOS add about 10.
 
 CPU time of each run on 8 cores, in seconds, sampled every 5 s from the
 simulator processes of each run folder, which misses up to 5 s at the end
 of each process, so the many short runs of the model's block characterisation
 and the mismatch samples are undercounted. Eight runs and the model bench's
-block runs share the 8 cores.
+block runs share the 8 cores. The column before gives revision 6864493's
+run.
 
-| Bench | tt | ss_cold | ff_hot | Note |
-|---|---|---|---|---|
-| chain | 598 | 584 | 750 | 4 us of the whole core, reltol 1e-4 |
-| chain_m6 | 586 | 570 | 623 | 4 us of the whole core at -6 dBm |
-| model | 427 | 432 | 402 | block runs side by side, then 1.5 us of the whole core |
-| store | 391 | 374 | 424 | 2.5 us of the whole core |
-| osc | 371 | 344 | 403 | 2.25 us of the whole core from 0 V |
-| fault pump_caps_at_typical_clock | 190 | 275 | 198 | model_charge with the planted fault, two corners at a time |
-| model_charge | 188 | 257 | 196 | block runs side by side and the model |
-| pump_load | 207 | 194 | 218 | 1.8 us of rectifier, ring and pump |
-| frontend | 144 | 147 | 140 | reltol 1e-3 |
-| rect (labhar_rect) | 74 | 78 | 73 | reltol 1e-3 |
-| idle | 141 |  |  | tt only, reltol 1e-3 |
-| por (30 samples at tt) | 41 |  |  | and 3 corners under 5 s |
-| trim (30 samples at tt) | 14 |  |  | and 3 corners under 5 s |
-| flow (OpenROAD), DRC of labhar_rect, runs from the project's root (gmid sweeps, logic) | 22, 15, 70 | | | no corners |
-| pump, por_vref, loop, startup, droop, logic | under 5 each | | | |
+| Bench | tt | ss_cold | ff_hot | Revision 6864493 | Note |
+|---|---|---|---|---|---|
+| chain | 509 | 491 | 549 | 598 / 584 / 750 | 4 us of the whole core, 30 ps step cap |
+| chain_m6 | 449 | 463 | 465 | 586 / 570 / 623 | 4 us of the whole core at -6 dBm |
+| model | 374 | 397 | 419 | 427 / 432 / 402 | block runs side by side, then 1.5 us of the whole core |
+| store | 324 | 333 | 339 | 391 / 374 / 424 | 2.5 us of the whole core |
+| osc | 313 | 316 | 315 | 371 / 344 / 403 | 2.25 us of the whole core from 0 V |
+| fault pump_caps_at_typical_clock | 168 | 252 | 218 | 190 / 275 / 198 | model_charge with the planted fault |
+| model_charge | 164 | 220 | 156 | 188 / 257 / 196 | block runs side by side and the model |
+| pump_load | 168 | 161 | 176 | 207 / 194 / 218 | 1.8 us of rectifier, ring and pump |
+| frontend | 108 | 112 | 115 | 144 / 147 / 140 | 1.8 us instead of 2.4 us, reltol 1e-3 |
+| rect (labhar_rect) | 55 | 58 | 59 | 74 / 78 / 73 | the same |
+| idle | 160 | | | 141 | tt only, reltol 1e-3 |
+| por (30 samples at tt) | 39 | | | 41 | and 3 corners under 5 s |
+| por_vref (30 samples at tt and at ff_hot) | 30 | | | | nine VREF points a corner under 5 s each |
+| startup (30 samples at ss_cold, 3.3 V), droop (30 at tt), trim (30 at tt) | 9, 8, 5 | | | 14 (trim) | |
+| flow (OpenROAD), DRC of labhar_rect, runs from the project's root (gmid sweeps, logic) | 27, 9, 53 | | | 22, 15, 70 | no corners |
+| pump, loop, limiter_loop, por, startup, logic | under 10 each | | | | |
+
+pump_load holds neither the reset nor the LDO, and its runs fell by 19%
+against the 14% that the step cap gave the chain at tt in runs by hand on
+an equally loaded machine, so part of each fall comes from the host.
 
 Earlier changes, still in effect, each compared on the same bench at the
 three corners:
@@ -493,6 +507,7 @@ three corners:
 | model reference 2 us instead of 3.5 us, whole-burst window | 8.9318 / 7.6753 / 8.0596 uA, 8.9327 / 7.7430 / 8.0576 uA | see Chain model |
 | pump split into pump (open output) and pump_load | vstore_max 3.2697 / 3.2888 / 3.2375 V and iout 21.64 uA (tt) unchanged | two RF runs a corner, now one; the open output 7 s |
 | both configurations side by side, project rows longest first | no figure | labhar_rect's 3.5 minutes off the wall time |
+| whole-core step cap of 30 ps, frontend and rect runs of 1.8 us | in This revision (Shorter runs) | chain at tt by hand 595 s, 514 s |
 
 signoff starts the bench runs in the order of the rows, the specification's
 before the project's, with as many at once as there are cores. The
@@ -513,7 +528,9 @@ Tried and dropped, because the figures moved or nothing was gained:
 | store at reltol 1e-3 | i_store 9.348 / 7.464 / 6.832 uA, 8.341 / 6.111 / 5.884 uA |
 | osc and pump_load at reltol 1e-3 | in [Front end testbenches](doc/frontend.rst), up to 10% on boost_v and 6% on iout |
 | model reference at reltol 1e-3 | 8.060, 7.136 uA at ff_hot |
-| chain and chain_m6 with a 100 ps largest step instead of 50 ps (6 fingers, divider) | no figure: the six runs were stopped unfinished after 503 s of CPU each, against 558 to 768 s for whole runs at 50 ps, so the cap is not what sets the step |
+| model block runs and reference with a 30 ps step cap | model_agree 18.86 / 0.82 / 1.23 %, 15.66 / 3.63 / 2.11 %, with no fall in the bench's CPU time (476.6 / 501.3 / 483.1 s, 480.3 / 528.1 / 487.3 s of the model bench's own count) |
+| model reference from a 500 us transient start at every corner | 375.9 % at ss_cold in the CI run of revision aa9a87f (failure note Model reference start with the reset's delay and the edge-scaled boost) |
+| chain and chain_m6 with a 100 ps largest step instead of 50 ps (6 fingers, divider) | no figure: the six runs were stopped unfinished after 503 s of CPU each, against 558 to 768 s for whole runs at 50 ps, because a larger cap only adds rejected steps (This revision, Shorter runs) |
 | store settled from 0.75 instead of 1.5 us | read on the 904eaba waveforms: 9.243 / 2.338 / 6.723 uA against 9.271 / 7.317 / 6.726 uA, because at ss_cold the ring only runs steadily from about 1 us |
 
 The figures of the older rows come from `signoff run` of both
@@ -521,7 +538,8 @@ configurations on revision 15627b0 and `signoff sim` in scratch copies, as
 the earlier records of this section gave them.
 
 The open items are in `signoff/pending`, which CI prints before the run: the
-ring and the pump, which are not drawn yet. The block notes are
+ring and the pump, which are not drawn yet, and the rectifier left unclamped
+while VREF is low (This revision, The limiter while VREF is low). The block notes are
 [Rectifier layout](doc/layout.rst), [Crossings](doc/crossings.rst),
 [Chain model](doc/model.rst), [Front end testbenches](doc/frontend.rst),
 [Trim register](doc/trim.rst) and the [design review](doc/design_review.rst).
