@@ -160,13 +160,13 @@ and 100 us with the node at 1.2, 1.5 and 1.8 V at every corner.
 | detector threshold (slow ramp) | 0.47 to 0.49 V | 0.56 to 0.58 V | 0.38 to 0.40 V |
 | delay after VREF is valid | 80 us | 153 us | 37 us |
 | release, all nine VREF points | 2.012 V | 2.018 V | 2.005 V |
-| release, 100 us ramp at 1.8 V, 30 samples | 1.983 to 2.023 V | | 1.978 to 2.016 V |
+| release, 100 us ramp at 1.8 V, 30 samples (CI run) | 1.988 to 2.029 V | | 1.983 to 2.021 V |
 
 The slowest VREF rise that the reset accepts is 120 us from 0 to 0.6 V
 (`make vref-slowest`: at ff_hot 30 samples release at 1.978 to 2.016 V over
 120 us, and 2 of 30 at 1.80 V over 160 us with the node at 1.8 V). The
-detector draws its bias copy while VREF is present, so idle power at tt rose
-by about 0.2 uW in the block run.
+detector draws its bias copy while VREF is present, and idle power at tt is
+7.78 uW in the CI run against 7.54 uW before.
 
 **LDO slew boost under mismatch.** The boost lifted the pass gate once a copy of the
 OTA's feedback branch passed 0.7 of its tail current, a ratio of small
