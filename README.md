@@ -164,7 +164,8 @@ and 100 us with the node at 1.2, 1.5 and 1.8 V at every corner.
 
 The slowest VREF rise that the reset accepts is 120 us from 0 to 0.6 V
 (`make vref-slowest`: at ff_hot 30 samples release at 1.978 to 2.016 V over
-120 us, and 2 of 30 at 1.80 V over 160 us with the node at 1.8 V). The
+120 us, and 2 of 30 at 1.80 V over 160 us with the node at 1.8 V; run with
+this revision's reset before the LDO's boost changed). The
 detector draws its bias copy while VREF is present, and idle power at tt is
 7.78 uW in the CI run against 7.54 uW before.
 
@@ -234,7 +235,8 @@ alone at -3 dBm with VREF ramped in over 10 us. While VREF is low the
 limiter holds its shunt off, as R13 asked, and nothing clamps VRECT: it
 reaches 3.8 to 4.0 V and the diodes see 1.46 to 1.55 V against their
 1.32 V rating at every corner (failure note Rectifier over-voltage while
-VREF is low). No clamp that holds without VREF is drawn yet, so this is
+VREF is low). That run came before the Miller capacitor grew, which does not
+bear on VRECT while the shunt is held off. No clamp that holds without VREF is drawn yet, so this is
 open in `signoff/pending` and the datasheet asks for VREF before RF power.
 
 **Trim inputs in reset.** TRIM_WE and TRIM_D are gated with NRST in the RTL,
