@@ -413,9 +413,16 @@ What moved, and why:
   release_rise). Its run on revision 6864493, before the reset's VREF-valid
   delay, the edge-scaled LDO boost and the larger limiter Miller capacitor,
   `make release` (`build/release`, schematic with the extracted rectifier),
-  met its three rows at every corner. It was not rerun on this revision. Its
-  deck now starts the reset's delay capacitor full and ties the LDO's sense
-  nodes as the chain testbench does, and that start has not been run:
+  met its three rows at every corner, as the table gives. Its deck now
+  starts the reset's delay capacitor full and ties the LDO's sense nodes as
+  the chain testbench does. Rerun on revision feb29b6 (`make release` in the
+  CI's clone), tt and ff_hot met the three rows (release at 2.054 and
+  2.036 V, comparator delay 48 and 34 mV, NRST before release 1.3 and 1.7 uV,
+  rise after release 33.8 and 38.4 mV, net current after release 5.76 and
+  5.10 uA). At ss_cold the search for the start's operating point failed and
+  ngspice's transient fallback landed with the rail at 0 V, which the deck's
+  check voids, so ss_cold has no figure on this revision. It is listed in
+  `signoff/pending` (release_start_ss_cold). The table is revision 6864493's:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
