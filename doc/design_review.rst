@@ -281,7 +281,10 @@ table, from the run named there.
      - ``make release`` at the three corners, figures in the README
        (The reset on the first power-up and at release), run on revision
        6864493 (6 fingers, trim divider): release at 2.053 / 2.075 /
-       2.034 V, all three rows met
+       2.034 V, all three rows met; rerun on revision feb29b6 with the
+       protections, tt and ff_hot met (2.054 and 2.036 V) and the ss_cold
+       start landed unpowered, so that corner is open in
+       ``signoff/pending``
    * - R25
      - The whole CI emulated on 2 cores took 127 minutes, past the
        120-minute cut-off, and every whole-core run simulated 279 MOS, 96
