@@ -91,13 +91,35 @@ release: build
 vref-slowest: build
 	$(SIGNOFF) sim $(CONFIG) por_vref --corner ff_hot --at vref_at=1.2,1.5,1.8 --at vref_rise_us=120,160 --samples 30 -j 2 --out build/vref_slowest
 
-# limiter while VREF ramps in over 10 us at three corners, one at a time, and over 100 us at tt,
-# outside CI. A 100 ps step read the rectifier's output 20% low, so both keep the 40 ps step.
+# limiter runs too long for CI, outside it: the rectifier alone with VREF ramped in over 100 us,
+# and the hand-over with the ring and pump charging a node at 1.2 V with VREF stepped and
+# ramped over 10 and 100 us, three corners each
 LIMITER_VREF := limiter/labhar_limiter_vref.toml
-.PHONY: limiter-vref
+LIMITER_JOBS ?= 6
+.PHONY: limiter-vref limiter-novref ceiling ceiling-ratio
 limiter-vref: layout
-	$(SIGNOFF) sim $(LIMITER_VREF) limiter_vref --corner tt,ss_cold,ff_hot -j 1 --out build/limiter_vref_10u
-	$(SIGNOFF) sim $(LIMITER_VREF) limiter_vref --corner tt --at vref_rise=100u -j 1 --out build/limiter_vref_100u
+	$(SIGNOFF) sim $(LIMITER_VREF) limiter_vref_long --corner tt,ss_cold,ff_hot --at vref_rise=100u -j $(LIMITER_JOBS) --out build/limiter_vref_100u
+	$(SIGNOFF) sim $(LIMITER_VREF) limiter_vref_long --corner tt,ss_cold,ff_hot --at vref_delay=3u --at vref_rise=0.1u --at vref_settle=4u -j $(LIMITER_JOBS) --out build/limiter_vref_step
+	$(SIGNOFF) sim $(LIMITER_VREF) handover --corner tt,ss_cold,ff_hot --at vref_rise=0.1u,10u,100u -j $(LIMITER_JOBS) --out build/handover
+
+# the charge-up with VREF absent, outside CI: the first power-up from 0 V and the net current
+# into a node held at 1.2 V with no MCU load, three corners
+limiter-novref: build
+	$(SIGNOFF) sim $(LIMITER_VREF) osc --corner tt,ss_cold,ff_hot --at vref_v=0 -j $(LIMITER_JOBS) --out build/osc_novref
+	$(SIGNOFF) sim $(LIMITER_VREF) store --corner tt,ss_cold,ff_hot --at v_hold=1.2 --at vref_v=0 --at load_ua=0 -j $(LIMITER_JOBS) --out build/store_novref
+
+# storage ceiling on the real front end with VREF absent and present, three corners, outside CI
+ceiling: layout
+	$(SIGNOFF) sim $(LIMITER_VREF) ceiling --corner tt,ss_cold,ff_hot --at vref_v=0,0.6 -j $(LIMITER_JOBS) --out build/ceiling
+
+# the same ceiling at tt with VREF present on a copy whose enable ratio resistor is drawn 1 um long,
+# which must move the ceiling up
+CEILING_COPY := build/ceiling_ratio/project
+ceiling-ratio:
+	rm -rf $(CEILING_COPY) && mkdir -p $(CEILING_COPY)
+	git ls-files -z | xargs -0 -I{} cp --parents {} $(CEILING_COPY)
+	cd $(CEILING_COPY) && patch -p1 < tests/faults/enable_ratio_short_resistor.patch && $(MAKE) layout
+	cd $(CEILING_COPY) && $(SIGNOFF) sim $(LIMITER_VREF) ceiling --corner tt --at vref_v=0.6 --at v_start=2.8 --at t_stop=50u -j 1 --out ../run
 
 # trim register: stock ORFS flow into build/trim_flow, and the Icarus bench on RTL and routed netlist
 .PHONY: trim-flow logic

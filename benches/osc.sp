@@ -20,8 +20,9 @@ Vrf src_open 0 SIN(0 {vrf_pk} 915e6)
 Rsrc src_open src 50
 XMATCH src RFIN lmatch
 
-* reference
-Vref vref_src 0 0.6
+* reference, present from the start or absent (vref_v at 0)
+.param vref_v=0.6
+Vref vref_src 0 {vref_v}
 Rref vref_src VREF 10k
 
 * small storage node from 0 V, so that the pump lifts it past VRECT within the run

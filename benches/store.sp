@@ -1,4 +1,4 @@
-LABHAR store: net charging current into the storage node held at 2.1 V, -3 dBm at 915 MHz, 10 uA load, reset released
+LABHAR store: net charging current into the storage node held at v_hold, -3 dBm at 915 MHz
 .include $ROOT/ip/labhar_core.spice
 .include $ROOT/benches/lmatch.inc
 
@@ -7,16 +7,24 @@ LABHAR store: net charging current into the storage node held at 2.1 V, -3 dBm a
 .param vrf_pk={sqrt(8*50*1e-3*10**(prf_dbm/10))}
 .param v_hold=2.1
 
+* MCU load and reference
+* The product's row holds 10 uA on a regulated rail. With vref_v at 0 the
+* reference is absent, the LDO holds the rail near 0 V and the row is the
+* charge-up before a reference made from the node can start.
+.param load_ua=10
+.param vref_v=0.6
+.csparam vref_v={vref_v}
+
 * source and match
 Vrf src_open 0 SIN(0 {vrf_pk} 915e6)
 Rsrc src_open src 50
 XMATCH src RFIN lmatch
 
 * reference, rail and MCU load
-Vref vref_src 0 0.6
+Vref vref_src 0 {vref_v}
 Rref vref_src VREF 10k
 Crail VRAIL 0 300p
-Bload VRAIL 0 I=10u*tanh(v(VRAIL)/0.05)
+Bload VRAIL 0 I={load_ua*1e-6}*tanh(v(VRAIL)/0.05)
 
 * storage node held by a source, the product's capacitor beside it
 Vhold hold 0 {v_hold}
@@ -139,13 +147,20 @@ if nrst_avg > 0.2*rail_end and nrst_avg < 0.8*rail_end
   echo "NRST sits between 20% and 80% of the rail: the run is void"
   quit 1
 end
-if abs(rail_end - 1.2) > 0.012
-  echo "error: the rail is more than 1% from 1.2 V, so the LDO is not regulating"
-  quit 1
-end
-if abs(rail_drift) > 3
-  echo "error: the rail drifts by more than 3 mV over the window, so it is not at its operating point"
-  quit 1
+if vref_v > 0.3
+  if abs(rail_end - 1.2) > 0.012
+    echo "error: the rail is more than 1% from 1.2 V, so the LDO is not regulating"
+    quit 1
+  end
+  if abs(rail_drift) > 3
+    echo "error: the rail drifts by more than 3 mV over the window, so it is not at its operating point"
+    quit 1
+  end
+else
+  if rail_end > 0.3 | nrst_avg > 0.1
+    echo "error: the rail or NRST is up with VREF absent"
+    quit 1
+  end
 end
 echo "i_store_ua = $&i_store"
 .endc

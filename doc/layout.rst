@@ -17,11 +17,12 @@ built GDS.
 Floorplan
 ---------
 
-The cell is 238.6 by 164.7 um (39,291 um2). From the bottom up it holds:
+The cell is 274.7 by 164.7 um (45,243 um2), as the script prints it. From
+the bottom up it holds:
 
 - the 20 pF reservoir as three 66.5 um MIM units side by side, with the
-  shunt transistor beside the last one and a TopMetal1 VRECT bus along their
-  top edge,
+  shunt transistor and the stack clamp beside the last one and a TopMetal1
+  VRECT bus along their top edge,
 - the three hold capacitors, one under each of the first three pump stages,
 - the eight diodes in a row, two for each stage, inside one substrate-tap
   ring,
@@ -29,11 +30,38 @@ The cell is 238.6 by 164.7 um (39,291 um2). From the bottom up it holds:
   bar along their top edge.
 
 The limiter sits to the right of the pump, above the reservoir. Its NMOS row
-lies below a channel of nine Metal3 tracks, and the resistor row and the
-PMOS row lie above it. Pads below the channel reach their track on Metal2 and
+lies below a channel of 14 Metal3 tracks, and the resistor row and the PMOS
+row lie above it. Pads below the channel reach their track on Metal2 and
 pads above it on Metal4, so the two sides never short where they overlap in
 x. The Miller capacitor sits above the PMOS row and a TopMetal1 spine on the
-right joins its top plate, the VRECT track and the shunt drain to the bus.
+right joins its top plate and the VRECT track to the bus.
+
+Limiter
+-------
+
+The NMOS row holds, from the left, the amplifier pair, the comparator pair
+(XMQ1, XMQ2), XMB with the two tails XMT and XMQT, the vref_low inverter's
+XMVS and XMVN with the hold-off switch XMSH, and the stack enable's XMES and
+XMEN. The PMOS row holds the amplifier load, the comparator mirror (XMQ3,
+XMQ4), XMVP and XMEP. XMQ2 takes its gate from b2, the divider node two
+units below the tap, which reaches the channel on a track of its own. Each
+current limiter (XMVS, XMES) meets its inverter's source on a Metal1 bar, so
+vref_s and stack_s have no track.
+
+The stack clamp sits below the bus to the right of the shunt, with XMKS,
+XMK2 and XMK1 from the left on one substrate-tap strip. XMK1 and XMK2 are
+28 um tall and 10.7 um wide, so tap fingers rise from the strip on both sides
+of each, and no part of their active is more than 6.4 um from a tap (rule
+LU.b allows 20 um). The three carry Metal2 straps over their source and
+drain strips, and k1 and k2 run on Metal2 from strap to strap. For the stack's current of
+up to 150 uA, VRECT comes down from the bus on a 2.4 um TopMetal1 strap to a
+via stack on XMK1's gate and drain, and the strip returns to the reservoir's
+bottom plate through a via stack and a Metal5 bar.
+
+XMKS sits under a gap of the NMOS row, so its gate wire runs straight up to
+the stack_en track, and the shunt's gate wire passes the row the same way.
+The 8 um enable capacitor XCSE sits left of XMKS. Its top plate lands on the
+gate wire through a via stack, and its bottom plate lies on the Metal5 bar.
 
 Wells and plates
 ----------------
@@ -57,11 +85,23 @@ Matching
 --------
 
 The amplifier pair and the mirror load are drawn as two half-width units
-each, in the order dummy, A, B, B, A, dummy. The 14 divider units and the 4
-bias units stand side by side in one orientation, with a dummy at each end of
-the divider and after the bias string. Every dummy is shorted to its rail
-(NMOS and resistors to VSS, PMOS to VRECT), which LVS drops, so the schematic
-carries no dummies.
+each, in the order dummy, A, B, B, A, dummy. The comparator mirror (XMQ3,
+XMQ4) follows the load in the PMOS row in the same pattern and shares its
+right dummy.
+
+The comparator pair is ratioed on purpose. XMQ1 has a third of XMQ2's width,
+which gives the comparator its offset of about 40 mV, and we want that offset
+to hold across process gradients. Both devices are therefore built from eight
+equal units of W 0.25 um and L 2 um, placed with a common centroid in the
+order B, B, B, A, A, B, B, B (A for XMQ1, B for XMQ2) between two dummies of
+the same size. LVS merges the parallel units back into XMQ1 and XMQ2.
+
+The 14 divider units and the 4 bias units stand side by side in one
+orientation, with a dummy at each end of the divider and after the bias
+string. XMK1 and XMK2 also stand side by side in one orientation, with a tap
+finger on each side. Every dummy is shorted to its rail (NMOS and resistors
+to VSS, PMOS to VRECT), which LVS drops, so the schematic carries no
+dummies.
 
 Ports
 -----
@@ -88,9 +128,9 @@ row rect_clamp (at most 1.1 V), and the largest voltage across any diode:
 =======  ==========  ===============
 Corner   VRECT (V)   Diode max (V)
 =======  ==========  ===============
-tt       1.0546      0.840
-ss_cold  1.0601      0.908
-ff_hot   1.0474      0.763
+tt       1.0545      0.825
+ss_cold  1.0600      0.900
+ff_hot   1.0473      0.744
 =======  ==========  ===============
 
 The planted fault ``tests/faults/merged_diode_wells.patch`` draws both diodes

@@ -1,4 +1,4 @@
-* labhar_rect: four-stage pseudo-Schottky Dickson rectifier with a shunt limiter
+* labhar_rect: four-stage pseudo-Schottky Dickson rectifier with a shunt limiter and a stack clamp
 
 .subckt labhar_rect RFIN VRECT VREF VSS
 
@@ -87,14 +87,48 @@ XMS VRECT gate VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
 * split is weak. The capacitor then holds the crossover below the second pole.
 XCM VRECT gate cap_cmim w=24u l=24u
 
-* shunt held off until VREF is up
-* With VREF low the amplifier drives the shunt fully on, which pins VRECT near
-* one thick-oxide threshold, below the level the ring needs. The skewed
-* inverter flips near 0.3 V of VREF. Its long PMOS draws under 0.1 uA once
-* VREF is up.
-XMVP vref_low VREF VRECT VRECT sg13_lv_pmos w=0.5u l=20u ng=1
-XMVN vref_low VREF VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+* VREF-valid comparator
+* VREF counts as valid above 0.43 VRECT (b2) plus the pair's built-in 40 mV.
+* On the stack that is 0.51 to 0.55 V, under the 0.6 V reference, and the
+* shunt's target VREF/0.571 is then below VRECT, so the shunt takes the clamp
+* as it is released. Under the pump's load the target at the flip is about 88%
+* of VRECT, which keeps the ring running.
+* a third of XMQ2, for the 40 mV offset
+XMQ1 qm VREF qtail VSS sg13_lv_nmos w=0.5u l=2u ng=1
+XMQ2 qout b2 qtail VSS sg13_lv_nmos w=1.5u l=2u ng=1
+XMQ3 qm qm VRECT VRECT sg13_lv_pmos w=2u l=2u ng=1
+XMQ4 qout qm VRECT VRECT sg13_lv_pmos w=2u l=2u ng=1
+* an eighth of the bias, 0.15 uA, since microseconds are fast enough
+XMQT qtail nbias VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+
+* vref_low, high while VREF is not valid
+XMVP vref_low qout VRECT VRECT sg13_lv_pmos w=1u l=0.5u ng=1
+XMVN vref_low qout vref_s VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+* qout creeps up with VREF before the flip, so a quarter of the bias caps
+* the inverter's crowbar current
+XMVS vref_s nbias VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
 * sinks the mirror's few microamps at a few tens of mV
 XMSH gate vref_low VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+
+* stack enable, fast on and slow off
+* The stack holds for about 3 us after VREF is valid, while the shunt's gate
+* slews up from 0 V, and comes back within tens of ns when VREF drops.
+XMEP stack_en qout VRECT VRECT sg13_lv_pmos w=1u l=0.5u ng=1
+XMEN stack_en qout stack_s VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+* a fortieth of the bias, about 30 nA into XCSE
+XMES stack_s nbias VSS VSS sg13_lv_nmos w=0.5u l=20u ng=1
+* 0.1 pF, 12 um gave a slower release and a higher peak at ss_cold
+XCSE stack_en VSS cap_cmim w=8u l=8u
+
+* stack clamp while VREF is not valid
+* Near their zero-temperature-coefficient point two devices of W 28u hold the
+* unloaded rectifier (65 to 87 uA) at 1.09 to 1.19 V over the corners. That
+* is above the shunt's 1.06 V, so the shunt has current to take over, and
+* under 1.22 V, past which the ring's 0.370 enable would let the storage node
+* pass 3.3 V. W 40u held 0.98 to 1.04 V, under the shunt's clamp.
+XMK1 VRECT VRECT k1 VSS sg13_lv_nmos w=28u l=10u ng=1
+XMK2 k1 k1 k2 VSS sg13_lv_nmos w=28u l=10u ng=1
+* short channel for its threshold, 30 nA off at ff_hot, a few mV on at 100 uA
+XMKS k2 stack_en VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
 
 .ends labhar_rect

@@ -27,12 +27,29 @@ MIRROR_NMOS = (2.0, 2.0)
 PAIR_NMOS = (1.5, 2.0)
 LOAD_PMOS = (2.0, 2.0)
 SHUNT_HV = (60.0, 0.45, 6)
-SENSE_PMOS = (0.5, 20.0)
-SENSE_NMOS = (2.0, 1.0)
 HOLD_NMOS = (1.0, 0.5)
+COMPARATOR_VREF_NMOS = (0.5, 2.0)
+COMPARATOR_DIVIDER_NMOS = (1.5, 2.0)
+COMPARATOR_UNIT_W = 0.25
+COMPARATOR_PMOS = (2.0, 2.0)
+COMPARATOR_TAIL = (0.5, 4.0)
+INVERTER_PMOS = (1.0, 0.5)
+INVERTER_NMOS = (0.5, 0.5)
+INVERTER_LIMIT = (0.5, 2.0)
+ENABLE_PMOS = (1.0, 0.5)
+ENABLE_NMOS = (0.5, 0.5)
+ENABLE_LIMIT = (0.5, 20.0)
+ENABLE_CAP_SIDE = 8.0
+STACK_NMOS = (28.0, 10.0)
+STACK_SWITCH = (10.0, 0.13)
 
-# pair and load are drawn as two half-width units, interleaved
+# pairs and loads are drawn as two half-width units, interleaved
 INTERLEAVE = 2
+
+# The comparator pair's 1:3 widths set its offset on purpose, so both halves
+# are built from equal units around one centroid rather than from two sizes.
+COMPARATOR_VREF_UNITS = round(COMPARATOR_VREF_NMOS[0] / COMPARATOR_UNIT_W)
+COMPARATOR_DIVIDER_UNITS = round(COMPARATOR_DIVIDER_NMOS[0] / COMPARATOR_UNIT_W)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -166,14 +183,24 @@ def pcell_requests():
         "pair": mos("nmos", half(PAIR_NMOS)),
         "load": mos("pmos", half(LOAD_PMOS)),
         "shunt": mos("nmosHV", SHUNT_HV[:2], SHUNT_HV[2]),
-        "sense_p": mos("pmos", SENSE_PMOS),
-        "sense_n": mos("nmos", SENSE_NMOS),
         "hold": mos("nmos", HOLD_NMOS),
+        "comparator_unit": mos("nmos", (COMPARATOR_UNIT_W, COMPARATOR_VREF_NMOS[1])),
+        "comparator_load": mos("pmos", half(COMPARATOR_PMOS)),
+        "comparator_tail": mos("nmos", COMPARATOR_TAIL),
+        "inverter_p": mos("pmos", INVERTER_PMOS),
+        "inverter_n": mos("nmos", INVERTER_NMOS),
+        "inverter_limit": mos("nmos", INVERTER_LIMIT),
+        "enable_p": mos("pmos", ENABLE_PMOS),
+        "enable_n": mos("nmos", ENABLE_NMOS),
+        "enable_limit": mos("nmos", ENABLE_LIMIT),
+        "stack": mos("nmos", STACK_NMOS),
+        "switch": mos("nmos", STACK_SWITCH),
         "rhigh": {"pcell": "rhigh", "params": {"w": f"{RHIGH_W}u", "l": f"{RHIGH_L}u", "b": "0"}},
         "coupling": cmim(COUPLING_SIDE),
         "hold_cap": cmim(HOLD_SIDE),
         "reservoir": cmim(RESERVOIR_SIDE),
         "miller": cmim(MILLER_SIDE),
+        "enable_cap": cmim(ENABLE_CAP_SIDE),
     }
 
 
@@ -213,7 +240,8 @@ def union_box(boxes):
 class Device:
     """A PCell with its gate, source and drain brought out on Metal1 pads."""
 
-    def __init__(self, polygons, diode=False, bar=0.33, gate_reach=0.0, thick=False):
+    def __init__(self, polygons, diode=False, bar=0.33, gate_reach=0.0, thick=False,
+                 tied=False, strap=False):
         self.polygons = polygons
         self.extra = []
         self.pads = {}
@@ -229,9 +257,9 @@ class Device:
 
         # gate bar and contacts
         gx0, gx1 = gates[0].x0, gates[-1].x1
-        if gx1 - gx0 < 0.30:
+        if gx1 - gx0 < 0.34:
             middle = (gx0 + gx1) / 2
-            gx0, gx1 = middle - 0.15, middle + 0.15
+            gx0, gx1 = middle - 0.17, middle + 0.17
         # A short gate reaches past its drain, so that its stub keeps clear of the others.
         gx1 += gate_reach
         self.add(POLY, Box(gx0, top + 0.10, gx1, top + 0.65))
@@ -245,9 +273,25 @@ class Device:
         if thick:
             self.add(THICK_OXIDE, Box(active.x0 - 0.34, bottom - 0.52, active.x1 + 0.34, top + 0.99))
 
-        # source bar below the active
+        # Metal2 over each strip and down to its pad, for the stack's current
+        if strap:
+            for strip in strips:
+                wide = Box(strip.cx - 0.145, bottom, strip.cx + 0.145, top)
+                self.add(METAL1, wide)
+                self.extra.append(("cuts", VIA1, wide))
+                self.add(METAL2, Box(wide.x0, bottom - 0.62 - bar, wide.x1, top))
+
+        # drain joined to the gate pad, for a diode-connected device
+        if tied:
+            for strip in drains:
+                self.add(METAL1, Box(strip.cx - 0.145, top, strip.cx + 0.145, gate_pad.y1))
+            self.pads["g"] = Box(gate_pad.x0, gate_pad.y0, drains[-1].cx + 0.145, gate_pad.y1)
+            self.add(METAL1, self.pads["g"])
+
+        # Source bar below the active. Each drop overlaps its whole strip, because
+        # a narrow device comes with a dog-bone active whose strips stop short of its edge.
         for strip in sources:
-            self.add(METAL1, Box(strip.x0, bottom - 0.62, strip.x1, bottom))
+            self.add(METAL1, Box(strip.x0, bottom - 0.62, strip.x1, strip.y1))
         source = Box(sources[0].x0, bottom - 0.62 - bar, sources[-1].x1, bottom - 0.62)
         if source.x1 - source.x0 < 0.29:
             source = Box(source.cx - 0.145, source.y0, source.cx + 0.145, source.y1)
@@ -268,7 +312,7 @@ class Device:
             self.pads["a"] = source
         elif len(drains) == 1:
             strip = drains[0]
-            self.add(METAL1, Box(strip.x0, bottom - 0.62, strip.x1, bottom))
+            self.add(METAL1, Box(strip.x0, bottom - 0.62, strip.x1, strip.y1))
             drain = Box(strip.cx - 0.145, bottom - 0.62 - bar, strip.cx + 0.145, bottom - 0.62)
             self.add(METAL1, drain)
             self.pads["d"] = drain
@@ -347,11 +391,11 @@ class Resistor:
         return bottom, top
 
 
-def ptap(canvas, box, metal=True):
+def ptap(canvas, box, metal=True, contacts=None):
     canvas.rect(ACTIV, box)
     canvas.rect(SUBSTRATE, box)
     canvas.rect(PSD, box.grown(0.18))
-    canvas.cuts(CONT, box)
+    canvas.cuts(CONT, box if contacts is None else contacts)
     if metal:
         canvas.rect(METAL1, box.grown(-0.03))
 
@@ -526,15 +570,23 @@ def draw_limiter(canvas, shapes, x0, y0, bus, reservoir_boxes):
     mirror = Device(shapes["mirror"])
     pair = Device(shapes["pair"])
     load = Device(shapes["load"])
-    sense_p = Device(shapes["sense_p"])
-    sense_n = Device(shapes["sense_n"])
     hold = Device(shapes["hold"], gate_reach=1.0)
+    comparator_unit = Device(shapes["comparator_unit"])
+    comparator_load = Device(shapes["comparator_load"])
+    comparator_tail = Device(shapes["comparator_tail"])
+    inverter_p = Device(shapes["inverter_p"], gate_reach=1.0)
+    inverter_n = Device(shapes["inverter_n"], gate_reach=1.0)
+    inverter_limit = Device(shapes["inverter_limit"])
+    enable_p = Device(shapes["enable_p"], gate_reach=1.0)
+    enable_n = Device(shapes["enable_n"], gate_reach=1.0)
+    enable_limit = Device(shapes["enable_limit"])
     shunt = Device(shapes["shunt"], bar=0.5, thick=True)
     miller = Capacitor(shapes["miller"])
 
     # Pads below the channel reach it on Metal2, pads above on Metal4, so the
     # two sides never cross even where their rows overlap in x.
-    nets = ["VSS", "nbias", "tail", "tap", "VREF", "d1", "gate", "vref_low", "VRECT"]
+    nets = ["VSS", "nbias", "tail", "qtail", "tap", "b2", "VREF", "d1", "qm", "gate", "qout",
+            "vref_low", "stack_en", "VRECT"]
     nmos_y = y0 + 4.0
     channel_y = nmos_y + 3.0
     channel = Channel(canvas, channel_y, nets)
@@ -542,38 +594,65 @@ def draw_limiter(canvas, shapes, x0, y0, bus, reservoir_boxes):
 
     # NMOS row on a substrate tap strip
     row = [("dummy", pair)] + [(name, pair) for name in ("m1", "m2", "m2", "m1")] + [("dummy", pair)]
-    row += [("mb", mirror), ("mt", mirror), ("mvn", sense_n), ("msh", hold)]
+    outer = COMPARATOR_DIVIDER_UNITS // 2
+    comparator = (["mq2"] * outer + ["mq1"] * COMPARATOR_VREF_UNITS
+                  + ["mq2"] * (COMPARATOR_DIVIDER_UNITS - outer))
+    row += [(name, comparator_unit) for name in ["dummy"] + comparator + ["dummy"]]
+    row += [("mb", mirror), ("mt", mirror), ("mqt", comparator_tail)]
+    row += [("mvs", inverter_limit), ("mvn", inverter_n), ("msh", hold)]
+    row += [("mes", enable_limit), ("men", enable_n)]
     terminals = {
         "dummy": ("VSS", "VSS", "VSS"),
         "m1": ("tap", "tail", "d1"),
         "m2": ("VREF", "tail", "gate"),
+        "mq1": ("VREF", "qtail", "qm"),
+        "mq2": ("b2", "qtail", "qout"),
         "mb": ("nbias", "VSS", "nbias"),
         "mt": ("nbias", "VSS", "tail"),
-        "mvn": ("VREF", "VSS", "vref_low"),
+        "mqt": ("nbias", "VSS", "qtail"),
+        "mvs": ("nbias", "VSS", None),
+        "mvn": ("qout", None, "vref_low"),
         "msh": ("vref_low", "VSS", "gate"),
+        "mes": ("nbias", "VSS", None),
+        "men": ("qout", None, "stack_en"),
     }
     x = x0
+    placed = {}
+    openings = []
     for name, device in row:
         pads = device.place(canvas, x, nmos_y)
         for terminal, net in zip("gsd", terminals[name]):
-            channel.connect(net, pads[terminal])
+            if net is not None:
+                channel.connect(net, pads[terminal])
+        placed[name] = pads
         x += device.reach + 1.5
+        openings.append(x - 0.75)
     nmos_end = x
     strip = Box(x0 - 0.5, nmos_y - 3.0, nmos_end, nmos_y - 2.0)
     ptap(canvas, strip)
     channel.connect("VSS", strip, x=nmos_end - 0.6)
+
+    # vref_s and stack_s, limiter drain to inverter source
+    for limit, switch in (("mvs", "mvn"), ("mes", "men")):
+        drain, source = placed[limit]["d"], placed[switch]["s"]
+        canvas.box(METAL1, drain.x0, drain.y0, source.x1, drain.y1)
 
     # PMOS row in one n-well on VRECT, gates facing the channel
     pmos_y = channel_top + 0.8
     rhigh_span = (DIVIDER_TOP_UNITS + DIVIDER_BOTTOM_UNITS + BIAS_UNITS + 3) * 1.5
     px0 = x0 + rhigh_span + 2.0
     row = [("dummy", load, 3.0)] + [(name, load, 1.5) for name in ("m3", "m4", "m4", "m3")]
-    row += [("dummy", load, 1.5), ("mvp", sense_p, 1.5)]
+    row += [("dummy", load, 1.5)]
+    row += [(name, comparator_load, 1.5) for name in ("mq3", "mq4", "mq4", "mq3")]
+    row += [("dummy", comparator_load, 1.5), ("mvp", inverter_p, 1.5), ("mep", enable_p, 1.5)]
     terminals = {
         "dummy": ("VRECT", "VRECT", "VRECT"),
         "m3": ("d1", "VRECT", "d1"),
         "m4": ("d1", "VRECT", "gate"),
-        "mvp": ("VREF", "VRECT", "vref_low"),
+        "mq3": ("qm", "VRECT", "qm"),
+        "mq4": ("qm", "VRECT", "qout"),
+        "mvp": ("qout", "VRECT", "vref_low"),
+        "mep": ("qout", "VRECT", "stack_en"),
     }
     x = px0
     gaps = []
@@ -582,14 +661,14 @@ def draw_limiter(canvas, shapes, x0, y0, bus, reservoir_boxes):
         pads = device.place(canvas, x, pmos_y + 0.65, mirror=True)
         for terminal, net in zip("gsd", terminals[name]):
             channel.connect(net, pads[terminal], above=True)
-        gaps.append(x + device.width + space / 2)
-        x += device.width + space
+        gaps.append(x + device.reach + space / 2)
+        x += device.reach + space
         tallest = max(tallest, device.height)
     pmos_end = x
     tap_box = Box(px0, pmos_y + 0.65 + tallest + 1.7, pmos_end - 1.5, pmos_y + 0.65 + tallest + 2.7)
     ntap(canvas, tap_box)
     canvas.box(NWELL, px0 - 0.6, pmos_y + 0.45, pmos_end - 0.9, tap_box.y1 + 0.31)
-    channel.connect("VRECT", tap_box, x=gaps[-2], above=True)
+    channel.connect("VRECT", tap_box, x=gaps[-3], above=True)
 
     # divider, dummy, bias string, dummy; every unit in one orientation
     ry = channel_top + 0.8
@@ -604,18 +683,20 @@ def draw_limiter(canvas, shapes, x0, y0, bus, reservoir_boxes):
             canvas.box(METAL1, bottom.x0, bottom.y0, bottom.x1, top.y1)
             channel.connect("VSS", bottom, above=True)
 
-    def chain(units, first, last, inner=None, inner_after=None):
+    def chain(units, first, last, inner=None):
+        """inner maps a node, counted in units from the first, to its net"""
+        inner = inner or {}
         for index in range(len(units) - 1):
             pad = 1 if index % 2 == 0 else 0
             a, b = units[index][1 + pad], units[index + 1][1 + pad]
             canvas.box(METAL1, a.x0, a.y0, b.x1, a.y1)
-            if inner is not None and index + 1 == inner_after:
-                channel.connect(inner, Box(a.x1, a.y0, b.x0, a.y1), above=True)
+            if index + 1 in inner:
+                channel.connect(inner[index + 1], Box(a.x1, a.y0, b.x0, a.y1), above=True)
         channel.connect(first, units[0][1], above=True)
         channel.connect(last, units[-1][1], above=True)
 
     divider = [unit for unit in placed if unit[0] == "divider"]
-    chain(divider, "VRECT", "VSS", inner="tap", inner_after=DIVIDER_TOP_UNITS)
+    chain(divider, "VRECT", "VSS", inner={DIVIDER_TOP_UNITS: "tap", DIVIDER_TOP_UNITS + 2: "b2"})
     bias = [unit for unit in placed if unit[0] == "bias"]
     chain(bias, "VRECT", "nbias")
 
@@ -644,7 +725,11 @@ def draw_limiter(canvas, shapes, x0, y0, bus, reservoir_boxes):
     drain_via = Box(pads["d"].cx - 1.2, pads["d"].cy - 1.2, pads["d"].cx + 1.2, pads["d"].cy + 1.2)
     canvas.stack(drain_via, 1, 5)
     canvas.box(TOPMETAL1, drain_via.x0, drain_via.y0, drain_via.x1, bus.y1)
-    channel.connect("gate", pads["g"])
+    # gate wire up through a gap of the NMOS row
+    gate_pad = pads["g"]
+    opening = min((x for x in openings if gate_pad.x0 + 0.2 < x < gate_pad.x1 - 0.2),
+                  key=lambda x: abs(x - gate_pad.cx))
+    channel.connect("gate", gate_pad, x=opening)
     source_tap = Box(pads["s"].x0, pads["s"].y0 - 2.0, pads["s"].x1, pads["s"].y0 - 1.0)
     ptap(canvas, source_tap)
     canvas.box(METAL1, pads["s"].x0, source_tap.y0, pads["s"].x1, pads["s"].y1)
@@ -661,8 +746,71 @@ def draw_limiter(canvas, shapes, x0, y0, bus, reservoir_boxes):
     canvas.stack(drop, 0, 4)
     canvas.box(METAL5, drop.x0, reservoir_boxes[-1].y1 - 2.0, drop.x1, drop.y1)
 
+    draw_stack(canvas, shapes, channel, openings, edge, reservoir_boxes[-1].y0, bus)
+
     channel.draw()
     canvas.label(METAL3, "VREF", channel.span["VREF"][0], channel.y["VREF"])
+
+
+def draw_stack(canvas, shapes, channel, openings, edge, y0, bus):
+    """The stack clamp and its enable capacitor below the bus, right of the shunt."""
+    stack = Device(shapes["stack"], bar=0.8, tied=True, strap=True)
+    switch = Device(shapes["switch"], bar=0.8, strap=True)
+    enable_cap = Capacitor(shapes["enable_cap"])
+
+    # The switch sits under an opening of the NMOS row, so that its gate climbs
+    # straight to the stack_en track past the row.
+    cap_x = edge + 1.8
+    gate_offset = switch.pads["g"].cx - switch.active.x0
+    opening = min(x for x in openings if x - gate_offset > cap_x + ENABLE_CAP_SIDE + 3.0)
+    switch_x = opening - gate_offset
+    active_y = y0 + 3.0
+
+    # switch, then XMK2 and XMK1 between tap fingers
+    switch_pads = switch.place(canvas, switch_x, active_y)
+    x = switch_x + switch.reach + 1.0
+    fingers = [Box(x, y0, x + 1.0, active_y + stack.height)]
+    stack_pads = []
+    for _ in range(2):
+        x = fingers[-1].x1 + 1.0
+        stack_pads.append(stack.place(canvas, x, active_y))
+        x += stack.reach + 1.0
+        fingers.append(Box(x, y0, x + 1.0, active_y + stack.height))
+    lower, upper = stack_pads
+
+    # Fingers rise from the strip beside each stack device, because its 40 um
+    # active would otherwise reach past the 20 um of LU.b from the strip.
+    strip = Box(switch_x - 3.2, y0, fingers[-1].x1, y0 + 1.0)
+    ptap(canvas, strip)
+    for finger in fingers:
+        ptap(canvas, finger, contacts=Box(finger.x0, strip.y1 + 0.1, finger.x1, finger.y1))
+
+    # k2 and k1 on Metal2 across the fingers, from strap to strap
+    for left, right in ((switch_pads["d"], lower["s"]), (lower["d"], upper["s"])):
+        canvas.box(METAL2, left.x0, left.y0, right.x1, left.y1)
+
+    # VRECT on TopMetal1 from the bus to the top of XMK1
+    top = upper["g"]
+    landing = Box(top.x1 - 2.4, top.y0 - 0.245, top.x1, top.y0 + 2.155)
+    canvas.stack(landing, 0, 5)
+    canvas.box(TOPMETAL1, landing.x0, landing.y0, landing.x1, bus.y0 + 1.0)
+
+    # switch source to the strip, strip to the reservoir bottom plate
+    source = switch_pads["s"]
+    canvas.box(METAL1, source.x1 - 1.2, strip.y0, source.x1, active_y)
+    ground = Box(strip.x0, strip.y0, strip.x0 + 2.4, strip.y0 + 2.4)
+    canvas.rect(METAL1, ground)
+    canvas.stack(ground, 0, 4)
+    canvas.box(METAL5, edge, y0 - 0.6, ground.x1, ground.y1)
+
+    # enable capacitor: top plate to the switch gate, bottom plate on the ground bar
+    gate = switch_pads["g"]
+    channel.connect("stack_en", gate)
+    tab = Box(gate.cx - 0.9, gate.y1 + 1.5, gate.cx + 0.9, gate.y1 + 3.3)
+    canvas.stack(tab, 1, 5)
+    cap_box = enable_cap.place(canvas, cap_x, tab.y1 + 1.0 - ENABLE_CAP_SIDE)
+    canvas.box(TOPMETAL1, cap_box.x1 - 2.0, tab.y0, tab.x1, tab.y1)
+    canvas.box(METAL5, cap_box.x0 - 0.6, y0 - 0.6, cap_box.x1 + 0.6, cap_box.y0)
 
 
 def main():
@@ -674,7 +822,8 @@ def main():
     library = draw(shapes)
     library.write_gds(str(out))
     (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
-    print(f"labhar_rect: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {out}")
+    print(f"labhar_rect: {x1 - x0:.1f} x {y1 - y0:.1f} um ({(x1 - x0) * (y1 - y0):,.0f} um2), "
+          f"written to {out}")
     return 0
 
 
