@@ -23,9 +23,11 @@ XCORE RFIN VREF VSTORE VRAIL NRST 0 0 0 VRAIL 0 labhar_core
 .ic v(VSTORE)=1.8 v(xcore.xpor.hold)=1.8 v(NRST)=0 v(xcore.xpor.vref_ok)=1.8
 * The bias and LDO nodes get nodesets at the operating point that the
 * corners reach, because at ff_hot the search otherwise stops on a time step
-* too small in the pump's isolation diodes. At tt, ss_cold and ff_hot the
+* too small in the pump's isolation diodes. VRECT gets one at its no-RF level
+* as in the store testbench, because at ss_cold the search otherwise fails in
+* the limiter's stack and comparator. At tt, ss_cold and ff_hot the
 * start lands on the same point with and without them where both converge.
-.nodeset v(VRAIL)=1.2 v(xcore.NBIAS)=0.61 v(xcore.PBIAS)=0.87 v(xcore.VCASC)=1.53
+.nodeset v(VRAIL)=1.2 v(xcore.VRECT)=0 v(xcore.NBIAS)=0.61 v(xcore.PBIAS)=0.87 v(xcore.VCASC)=1.53
 + v(xcore.xldo.gate)=1.3 v(xcore.xldo.fb)=0.6 v(xcore.xldo.tail)=0.49 v(xcore.xldo.mirror)=1.09
 + v(xcore.xldo.drain_ref)=0.83 v(xcore.xldo.drain_fb)=0.83
 

@@ -9,13 +9,13 @@ LABHAR limiter while VREF is absent or ramps in: unloaded rectifier at -3 dBm th
 
 * VREF delay, rise time and final level, run length and largest step
 * With vref_top at 0 the reference stays absent, and 1.8 us settles VRECT on
-* the stack as the rect testbench does on the shunt. After a ramp the shunt has
-* taken the clamp within 0.7 us at every corner. After a step the stack's
-* enable decays for about 3 us, so a step runs 4 us past it.
+* the stack as the rect testbench does on the shunt. The stack lets go about
+* 3 us after VREF is valid, which is after the end of a 10 us ramp at ff_hot,
+* so a ramp runs 3 us past its end and a step 4 us.
 .param vref_rise=10u
 .param vref_top=0.6
 .param vref_delay=0
-.param vref_settle=1.5u
+.param vref_settle=3u
 .param run_time={vref_top > 0 ? vref_delay + vref_rise + vref_settle : 1.8u}
 .param max_step=40p
 .csparam run_time={run_time}

@@ -42,9 +42,11 @@ inverter) sees close to 4 V.
 
 Fix
 ---
-Not made, because the rectifier's circuit is fixed in this change. The
-testbench has no pump load, which is the worst case. A limiter that clamps
-with VREF low, for example a fixed clamp near 1.1 V that the VREF-referred
-loop overrides once VREF is valid, would hold VRECT within the rating in
-both states. It must then be checked with the pump running, against the
-ring's start level, and ramped as well as stepped.
+A stack of two diode-connected sg13_lv_nmos (W 28 um, L 10 um) over an
+NMOS switch now sits beside the shunt in labhar_rect. A comparator of VREF
+against a tap of VRECT keeps the stack on and the shunt's gate held low while
+VREF is not valid, and hands the clamp to the shunt once it is. With VREF at
+0 V the extracted rectifier alone now settles at 1.09 to 1.19 V on the stack.
+The hand-over took more than one attempt (failure note Limiter hand-over as
+VREF comes in, record Limiter stack clamp), and the rows and runs are in the
+design review's R27.
