@@ -91,16 +91,16 @@ release: build
 vref-slowest: build
 	$(SIGNOFF) sim $(CONFIG) por_vref --corner ff_hot --at vref_at=1.2,1.5,1.8 --at vref_rise_us=120,160 --samples 30 -j 2 --out build/vref_slowest
 
-# limiter runs too long for CI, outside it: the rectifier alone with VREF ramped in over 100 us,
-# and the hand-over with the ring and pump charging a node at 1.2 V with VREF stepped and
-# ramped over 10 and 100 us, three corners each
+# limiter runs too long for CI, outside it: the rectifier alone with VREF ramped in over 100 us
+# and stepped in late, and the hand-over with the ring and pump charging a node at 1.2 V with
+# VREF stepped and ramped over 10 and 100 us, three corners each. Each run is one of the rows'
+# own points in the configuration.
 LIMITER_VREF := limiter/labhar_limiter_vref.toml
 LIMITER_JOBS ?= 6
 .PHONY: limiter-vref limiter-novref ceiling ceiling-ratio
 limiter-vref: layout
-	$(SIGNOFF) sim $(LIMITER_VREF) limiter_vref_long --corner tt,ss_cold,ff_hot --at vref_rise=100u -j $(LIMITER_JOBS) --out build/limiter_vref_100u
-	$(SIGNOFF) sim $(LIMITER_VREF) limiter_vref_long --corner tt,ss_cold,ff_hot --at vref_delay=3u --at vref_rise=0.1u --at vref_settle=4u -j $(LIMITER_JOBS) --out build/limiter_vref_step
-	$(SIGNOFF) sim $(LIMITER_VREF) handover --corner tt,ss_cold,ff_hot --at vref_rise=0.1u,10u,100u -j $(LIMITER_JOBS) --out build/handover
+	$(SIGNOFF) sim $(LIMITER_VREF) limiter_vref_long --corner tt,ss_cold,ff_hot -j $(LIMITER_JOBS) --out build/limiter_vref_long
+	$(SIGNOFF) sim $(LIMITER_VREF) handover --corner tt,ss_cold,ff_hot -j $(LIMITER_JOBS) --out build/handover
 
 # the charge-up with VREF absent, outside CI: the first power-up from 0 V and the net current
 # into a node held at 1.2 V with no MCU load, three corners
@@ -110,7 +110,7 @@ limiter-novref: build
 
 # storage ceiling on the real front end with VREF absent and present, three corners, outside CI
 ceiling: layout
-	$(SIGNOFF) sim $(LIMITER_VREF) ceiling --corner tt,ss_cold,ff_hot --at vref_v=0,0.6 -j $(LIMITER_JOBS) --out build/ceiling
+	$(SIGNOFF) sim $(LIMITER_VREF) ceiling --corner tt,ss_cold,ff_hot -j $(LIMITER_JOBS) --out build/ceiling
 
 # the same ceiling at tt with VREF present on a copy whose enable ratio resistor is drawn 1 um long,
 # which must move the ceiling up

@@ -27,7 +27,9 @@ Block diagram
                            +--> reset comparator --> NRST <-----------+
 
 The rectifier's limiter compares a tap of VRECT with VREF and shunts the
-excess current, so VRECT stays near 1.05 V without load. The oscillator and
+excess current, so VRECT stays near 1.05 V without load. Until VREF is
+valid a stack of diode-connected NMOS holds VRECT at 1.09 to 1.22 V
+instead. The oscillator and
 the comparator that enables it run from VRECT alone, so the pump starts with
 an empty storage node. The enable comparator stops the ring while VRECT is
 below about 0.37 of VSTORE, so the pump never carries charge back from the
@@ -202,10 +204,12 @@ Storage capacitor
 Use 10 nF rated for at least 6.3 V, with leakage well below 1 uA at 3.3 V,
 because the chain delivers only a few microamperes net near the reset
 threshold. A larger capacitor holds the MCU up longer through a burst or a
-fade but lengthens the first charge-up in proportion. With VREF present the
-pump never takes the node above 3.3 V, since its open-circuit output is
-three times a VRECT clamped at 1.1 V (row storage_max, pump testbench fed at
-1.1 V, schematic). Without VREF see VREF below.
+fade but lengthens the first charge-up in proportion. The ring's enable
+stops the pump once VRECT falls below 0.370 of VSTORE, so the node stops
+near VRECT/0.370, which stays under 3.3 V with VRECT clamped by the shunt
+(1.05 V) or by the stack without VREF (at most 1.22 V). The pump's own
+open-circuit output, three times a VRECT of 1.1 V, is also under 3.3 V (row
+storage_max, pump testbench fed at 1.1 V, schematic).
 
 VREF
 ~~~~
@@ -232,20 +236,25 @@ samples release at 1.80 V with the node at 1.8 V (``make vref-slowest``,
 schematic). A slower reference must reach 0.6 V before the storage node
 charges.
 
-While VREF is below about 0.3 V (ff_hot) to 0.5 V (ss_cold), the limiter
-holds its shunt off so that a low VREF cannot pin VRECT. Nothing then clamps
-VRECT. The rectifier alone at -3 dBm with no load reaches 3.8 to 4.0 V, and
-its diodes see up to 1.55 V against their 1.32 V rating (``make
-limiter-vref``, extracted rectifier, VREF ramped over 10 us). VREF must
-therefore be present before RF power arrives. This is an open item in
-``signoff/pending`` until a clamp that holds without VREF is drawn.
+VREF need not be present before RF. Until VREF is valid, a stack of two
+diode-connected NMOS clamps VRECT and the shunt's gate is held low. A
+comparator inside the rectifier counts VREF as valid once it passes about
+0.43 of VRECT plus 40 mV, which is 0.53 to 0.57 V with the stack clamping,
+and then hands the clamp to the shunt. Without VREF the rectifier alone at
+-3 dBm with no load settles at 1.09 to 1.22 V and its diodes see at most
+0.91 V (rows limiter_novref_vrect and limiter_novref_stress, extracted). As
+VREF ramps in over 10 us, VRECT stays at or under 1.22 V, dips by about 10%
+as the shunt takes over, and follows VREF up to the shunt's clamp (rows
+limiter_ramp_vrect and limiter_ramp_stress). Once VREF is valid the stack
+draws under 40 nA at VRECT 1.1 V (row limiter_stack_idle, ff_hot, with
+30 mismatch samples). The results of the slower and later VREF, the hand-over
+under the pump's load and the storage ceiling are in the README.
 
-Without VREF nothing in the macro bounds VSTORE either. The pump's open
-output is about 2.9 times VRECT (3.80 to 3.87 V at a VRECT of 1.3 V and 4.63
-to 4.72 V at 1.6 V, ``signoff sim signoff/labhar.toml pump --corner
-tt,ss_cold,ff_hot --at vrect=1.3,1.6``, schematic), so the 3.3 V ceiling of
-the storage capacitor paragraph holds only with VREF present and the limiter
-clamping.
+If VREF drops out while the field is present, the shunt follows VREF/0.571
+down until its thick-oxide gate can no longer hold VRECT, and the stack takes
+over again once VREF is below about 0.43 of VRECT. In between VRECT can sit
+near one thick-oxide threshold (about 0.7 V), where the ring stops for a
+storage node above about 1.9 V.
 
 After a late VREF the rail took about 130 us to regulate at ss_cold in a
 scratch run of the late-VREF testbench (schematic) before the VREF-valid

@@ -379,13 +379,12 @@ and the run that covers it. Figures are from the runs named in the README
      - The datasheet said that the pump never takes the node above 3.3 V,
        which holds only with VREF present.
      - minor
-     - The datasheet's VREF paragraph says what bounds VSTORE and VRECT
-       without VREF. With VREF low the limiter holds its shunt off and
-       nothing clamps VRECT (3.8 to 4.0 V unloaded, diode stress up to
-       1.55 V), so VREF must be present before RF power arrives. This stays
-       open in ``signoff/pending`` (limiter_vref_low).
-     - ``make limiter-vref`` (extracted, outside CI); pump testbench at
-       VRECT 1.3 and 1.6 V
+     - The datasheet's storage capacitor paragraph now gives the ring's
+       enable as what stops the node, with VRECT clamped by the shunt or,
+       without VREF, by the stack of R27. Before the stack, nothing clamped
+       VRECT with VREF low (3.8 to 4.0 V unloaded, diode stress up to
+       1.55 V) and the datasheet asked for VREF before RF power.
+     - R27 and R34
    * - R20
      - The LDO's slew boost switched at 0.70 of the tail current, set by
        small unmatched devices. With 30 mismatch samples the rail dipped up
@@ -406,3 +405,26 @@ and the run that covers it. Figures are from the runs named in the README
        startup_rail_peak_cold_full_mc (30 samples at ss_cold, 3.3 V), with
        droop, release_dip, the start-up rows, pm_light and pm_heavy; failure
        note Slew boost threshold under mismatch
+   * - R27
+     - The limiter's shunt needs VREF and was held off while VREF was low,
+       so nothing clamped VRECT before VREF arrived. VREF is made from the
+       harvest in a battery-less domain, so that is the ordinary first
+       power-up. The rectifier alone at -3 dBm with no load reached 3.8 to
+       4.0 V and its diodes 1.46 to 1.55 V against their 1.32 V rating
+       (extracted, VREF ramped over 10 us).
+     - serious
+     - The specification's stack of two diode-connected sg13_lv_nmos
+       (W 28 um, L 10 um) over an NMOS switch stands beside the shunt. A
+       comparator of VREF against 0.43 of VRECT plus a 40 mV offset keeps
+       the stack on and the shunt's gate held while VREF is not valid. Once
+       it is, the shunt is released at once and the stack about 3 us later
+       (failure note Limiter hand-over as VREF comes in, record Limiter
+       stack clamp). Without VREF the extracted rectifier settles at 1.09 to
+       1.22 V with its diodes at most 0.91 V, and with VREF valid the stack
+       draws at most 35 nA at VRECT 1.1 V (ff_hot, 30 samples). The cell
+       is redrawn and labhar_rect stays SIGNOFF PASS.
+     - project rows limiter_novref_vrect, limiter_novref_stress,
+       limiter_ramp_vrect, limiter_ramp_stress, limiter_stack_clamp(_mc)
+       and limiter_stack_idle(_mc), with the planted fault
+       stack_switch_wrong_phase; ``make limiter-vref``, ``make
+       limiter-novref`` (outside CI, figures in the README)

@@ -174,29 +174,84 @@ and 38.5 degrees, see the failure note "Limiter loop margin at light shunt
 current"). Removing the Miller capacitor takes both margins below zero at tt
 (-39 and -10 degrees), which is the fault that these rows catch.
 
-Limiter while VREF ramps in (limiter_vref)
-------------------------------------------
+Limiter without VREF (limiter_vref, limiter_stack)
+--------------------------------------------------
 
-``make limiter-vref`` runs the extracted rectifier alone at -3 dBm through the
-L-match, with no load, while VREF ramps from 0 to 0.6 V through 10 kohm. The
-ramp time is the deck's ``vref_rise``. The 10 us ramp runs 15 us at the rect
-testbench's steps, at the three corners, in 9 min at tt. The 100 us ramp runs
-at tt only. We tried it with the largest step raised from 40 to 100 ps
-(``--at max_step=100p``, 45 min), but that run read the rectifier's output
-low: VRECT rose to 3.21 V instead of 3.99 V, and the settled shunt current
-was 61 uA instead of 82 uA. The make target therefore keeps the 40 ps step
-for the 100 us ramp as well, which takes about an hour and has not been run
-yet. In the 100 ps run the hold flipped with VREF between 0.33 and 0.36 V,
-and VRECT then followed VREF/0.571 from 0.71 V up to the clamp, as in the
-10 us runs. The testbench takes the shunt current from a copy of the
-shunt outside the macro, driven with the shunt's gate and drain voltages,
-and prints a trace every 1 us. The row ``vref_ramp_diode_stress`` holds the
-diodes to 1.32 V.
+VREF is made from the harvest in the product, so RF arrives first and VREF
+may drop and return. Until VREF is valid, a stack of two diode-connected
+sg13_lv_nmos clamps VRECT, and a comparator of VREF against 0.43 of VRECT
+(plus a 40 mV offset) then releases the shunt's gate at once and the stack
+about 3 us later.
 
-While VREF is low the shunt is held off and VRECT rises to 3.8 to 4.0 V, and
-the diode stress reaches 1.46 to 1.55 V, so the row fails at every corner.
-The figures and the cause are in the failure note "Rectifier over-voltage
-while VREF is low".
+The limiter_vref testbench runs the extracted rectifier alone at -3 dBm
+through the L-match, with no load, at the rect testbench's 40 ps step and
+reltol of 1e-3. With ``vref_top`` at 0 VREF stays absent for 1.8 us. By
+default VREF ramps from 0 to 0.6 V through 10 kohm over ``vref_rise`` (10 us),
+and the run goes on for 3 us, since at ff_hot the stack lets go only after
+the ramp's end. ``vref_delay`` holds VREF at 0 V for a while before it
+rises, which ``make limiter-vref`` uses for a late step. The testbench prints
+the highest VRECT, the largest diode voltage, the settled VRECT over the last
+300 ns (voiding a run that still moves by 10 mV), where vref_low falls, and
+the shunt's and the stack's currents from copies of their devices outside
+the macro, driven with the macro's node voltages.
+
+On the extracted rectifier (``signoff sim signoff/labhar.toml limiter_vref
+--corner tt,ss_cold,ff_hot``, with and without ``--at vref_top=0``):
+
+=========================  =========  =========  =========
+Figure                     tt         ss_cold    ff_hot
+=========================  =========  =========  =========
+VRECT on the stack         1.138 V    1.094 V    1.217 V
+stack current              78.5 uA    65.9 uA    91.4 uA
+diode stress, no VREF      0.845 V    0.908 V    0.785 V
+VREF at the hand-over      0.537 V    0.529 V    0.568 V
+highest VRECT, 10 us ramp  1.141 V    1.103 V    1.219 V
+VRECT after the ramp       1.055 V    1.060 V    1.047 V
+stack current after it     8 nA       7 nA       32 nA
+=========================  =========  =========  =========
+
+On the ramp the highest VRECT at ff_hot is the stack's own level before the
+hand-over. At the hand-over the shunt pulls VRECT from the stack down to
+VREF/0.571, so VRECT dips by about 10% and then follows VREF up to the clamp.
+A 40 ps step reads the stack's level 7 to 8 mV lower than 25 ps, where the
+shunt's stiff clamp moves by under 0.1 mV. The rows limiter_novref_vrect,
+limiter_novref_stress, limiter_ramp_vrect and limiter_ramp_stress hold both
+cases to 1.32 V.
+
+The limiter_stack testbench feeds the same extracted rectifier from its
+Thevenin fit (``benches/rect_thevenin.inc``) with RF quiet, so a run takes
+seconds. It holds VREF at 0 V for 20 us and then ramps it to 0.6 V over
+100 us, and then forces VRECT to 1.1 V with VREF at 0.6 V. It prints the
+stack's clamp and current without VREF, the VREF at which the stack's enable
+falls, and the stack's current with VREF valid. Its rows run 30 mismatch
+samples at every corner and carry the planted fault
+``tests/faults/stack_switch_wrong_phase.patch``, which drives the stack's
+switch from the comparator's output instead of the stack enable. On that
+copy the stack is off without VREF and on with it, and the testbench gives
+3.20 to 3.33 V without VREF and 67 to 72 uA through the stack with VREF
+valid, so both rows fail.
+
+The runs too long for CI are make targets, with their rows in
+``limiter/labhar_limiter_vref.toml``:
+
+- ``make limiter-vref`` runs limiter_vref with a 100 us ramp and with a
+  step 3 us after the RF's arrival, and the handover testbench (below) with
+  VREF stepped and ramped over 10 and 100 us, at three corners.
+- ``make limiter-novref`` runs the osc testbench with VREF at 0 V and the
+  store testbench at 1.2 V with VREF at 0 V and no MCU load.
+- ``make ceiling`` runs the ceiling testbench with VREF absent and present,
+  and ``make ceiling-ratio`` runs it once on a copy with the ring enable's
+  ratio resistor drawn 1 um long.
+
+The handover testbench runs the rectifier, ring and pump on the real front
+end into a node held at 1.2 V, with VREF at 0 V for 2 us and then stepped in
+0.1 us or ramped. It prints the highest and lowest VRECT, the net current
+into the node before and after, and the number of 200 ns windows in which
+the clock swings less than half of VRECT, which must stay 0. The ceiling
+testbench charges 2 nF from 2.6 V with the same front end, and voids a run
+in which the ring still runs within 5 us of the end, so that its highest
+VSTORE is the enable's stop. Both use reltol 1e-3, as the frontend testbench
+does. Their figures are in the README.
 
 Run time
 --------

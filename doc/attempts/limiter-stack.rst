@@ -54,6 +54,13 @@ Attempts
 5. W 28 um, so that the stack sits above the shunt's clamp at every corner,
    and the comparator on b2 (0.43 of VRECT) with a 1:3 pair, so that it
    still flips below 0.6 V with VRECT at 1.19 V. On the schematic VRECT
-   peaks at 1.14 / 1.10 / 1.22 V, the ff_hot peak being the stack's own
-   level before VREF arrives. Kept. The extracted figures are those of the
-   limiter rows in the README.
+   peaks at 1.14 / 1.10 / 1.22 V. On the extracted layout (CI run of
+   revision adaa4fa) it peaks at 1.141 / 1.103 / 1.219 V with diode stress
+   0.845 / 0.909 / 0.785 V, the ff_hot peak being the stack's own level
+   before VREF arrives, and the hand-over comes at VREF 0.537 / 0.529 /
+   0.568 V. Kept.
+
+The stack releases about 3 us after the hand-over, which at ff_hot is after
+the end of a 10 us ramp, so the testbench now runs 3 us past the ramp
+instead of 1.5 us. Its first CI run with 1.5 us voided ff_hot, because
+VRECT still moved there.

@@ -12,7 +12,7 @@ integration notes.
 
 ```
  RF -->[L-match]--> RFIN --> labhar_rect --> VRECT --+--> labhar_osc --> CLK/CLKB --+
-       (bench)              (limiter on VREF)       |       ^ enable (VRECT, VSTORE) |
+       (bench)         (stack, then shunt on VREF)  |       ^ enable (VRECT, VSTORE) |
                                                     +-------+------> labhar_pump <---+
                                                                           |
  VREF (0.6 V, 10 kohm) --+---------------------------------------------> VSTORE (10 nF)
@@ -38,13 +38,14 @@ trim register in `rtl/` through Icarus and the kit's OpenROAD flow
 ## Results
 
 The figures below come from the whole `.ci/run` on a clean clone of revision
-feb29b6 (8 cores, empty HOME, `signoff run` on both configurations), which
+adaa4fa (8 cores, empty HOME, `signoff run` on both configurations), which
 ended SIGNOFF PASS on both. Later commits change documents only. The datasheet's
 [characteristics table](doc/datasheet.rst) gives every row at every corner
 from the same run. The worst corner is given, with the typical figure beside
 it, and mismatch rows ran 30 fixed-seed samples at the corner that they name
 (tt unless another is given). Source names what was
-simulated: "extracted" is the drawn rectifier alone, "sch + rect" the other
+simulated: "extracted" is the drawn rectifier alone, "fit" the drawn
+rectifier fed from its fitted Thevenin source with RF quiet, "sch + rect" the other
 blocks' schematics with the rectifier's extracted netlist, "sch" schematics
 only, "model" the real-number model with its parameters from block runs of
 sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
@@ -52,9 +53,9 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
 | rect_clamp (rectifier alone) | at most 1.1 V | 1.054 V | 1.060 V (ss_cold) | extracted |
-| harvest_typ, harvest (storage rise, last 2 us) | at least 0 mV | 1.86 mV | 1.59 mV (ff_hot) | sch + rect |
+| harvest_typ, harvest (storage rise, last 2 us) | at least 0 mV | 1.85 mV | 1.58 mV (ff_hot) | sch + rect |
 | rail_typ, rail_hold (rail error) | at most 3 % | 0.19 % | 0.21 % (ff_hot) | sch + rect |
-| ripple | at most 15 mV | 1.44 mV | 1.44 mV (tt) | sch + rect |
+| ripple | at most 15 mV | 1.43 mV | 1.43 mV (tt) | sch + rect |
 | rail_trim | at most 3 % | 0.14 % | 0.24 % (ss_cold) | sch |
 | rail_trim_mc | at most 3 % | | 0.26 % (tt, 30 samples) | sch |
 | droop | at most 150 mV | 67.0 mV | 67.0 mV (tt) | sch |
@@ -65,23 +66,23 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | reset_rise_mc | 1.92 to 2.08 V | | 1.988 to 2.029 V (tt) | sch |
 | reset_fall_mc | 1.62 to 1.78 V | | 1.667 to 1.703 V (tt) | sch |
 | reset_hold | at most 0.3 V | 0.25 mV | 0.34 mV (ss_cold) | sch |
-| idle_power | at most 20 uW | 7.78 uW | tt only | sch + rect |
-| clamp | at most 1.1 V | 1.054 V | 1.060 V (ss_cold) | sch + rect |
-| diode_stress | at most 1.32 V | 0.858 V | 0.940 V (ss_cold) | sch + rect |
+| idle_power | at most 20 uW | 7.72 uW | tt only | sch + rect |
+| clamp | at most 1.1 V | 1.054 V | 1.059 V (ss_cold) | sch + rect |
+| diode_stress | at most 1.32 V | 0.854 V | 0.961 V (ss_cold) | sch + rect |
 | storage_max (vrect 1.1 V) | at most 3.3 V | 3.270 V | 3.289 V (ss_cold) | sch |
 | ldo_startup | at most 3 % | 0.156 % | 0.242 % (ss_cold) | sch |
 | osc_startup (real front end, from 0 V) | at least 5 cycles | 29 | 16 (ss_cold) | sch + rect |
-| model_agree | at most 20 % | 19.2 % | 19.2 % (tt); 0.4 % ss_cold, 1.3 % ff_hot | model against sch + rect |
+| model_agree | at most 20 % | 19.3 % | 19.3 % (tt); 0.3 % ss_cold, 1.8 % ff_hot | model against sch + rect |
 | logic_bench (failures) | 0 | 0 | no corners | logic |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.442, 0.187 ns | no corners | logic |
 | flow_violations | 0 | 0 | no corners | logic |
-| regulate_m6dbm (stretch) | at most 3 % | 0.06 % | 0.15 % (ss_cold) | sch + rect |
-| regulate_m6dbm_storage (stretch) | at least 0 mV | -0.70 mV | -1.21 mV (ss_cold), missed | sch + rect |
-| store_past_reset (project, 2.1 V) | at least 5 uA | 9.30 uA | 6.69 uA (ff_hot) | sch + rect |
+| regulate_m6dbm (stretch) | at most 3 % | 0.07 % | 0.15 % (ss_cold) | sch + rect |
+| regulate_m6dbm_storage (stretch) | at least 0 mV | -0.70 mV | -1.22 mV (ss_cold), missed | sch + rect |
+| store_past_reset (project, 2.1 V) | at least 5 uA | 9.27 uA | 6.64 uA (ff_hot) | sch + rect |
 | pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.5 uA (ss_cold) | sch + rect |
-| model_release (project, 10 nF) | at most 4160 us | 979 us | 1129 us (ss_cold) | model |
-| charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.177 V | 0.171 V (ss_cold) | sch + rect |
-| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 9.0 mV (ss_cold) | sch + rect |
+| model_release (project, 10 nF) | at most 4160 us | 981 us | 1130 us (ss_cold) | model |
+| charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.177 V | 0.162 V (ss_cold) | sch + rect |
+| charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 9.1 mV (ss_cold) | sch + rect |
 | startup_rail_peak (project) | at most 1.32 V | 1.239 V | 1.242 V (ff_hot) | sch |
 | startup_rail_peak_cold_full (project) | at most 1.32 V | | 1.236 V (ss_cold, 3.3 V) | sch |
 | reset_rise_late_vref (project, VREF stepped and ramped over 10 and 100 us) | 1.92 to 2.08 V | 2.012 V | 2.005 to 2.018 V | sch |
@@ -91,15 +92,24 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | reset_rise_late_vref_mc (project, 100 us ramp at 1.8 V) | 1.92 to 2.08 V | | 1.983 to 2.029 V (tt and ff_hot, 30 samples each) | sch |
 | release_dip_mc (project) | at most 150 mV | | 0 mV (tt, 30 samples) | sch |
 | startup_rail_peak_cold_full_mc (project) | at most 1.32 V | | 1.222 to 1.249 V (ss_cold, 3.3 V, 30 samples) | sch |
-| limiter_pm_heavy (project) | at least 45 deg | 77.2 deg | 77.0 deg (ff_hot) | extracted |
-| limiter_pm_light (project) | at least 45 deg | 57.5 deg | 57.5 deg (tt) | extracted |
+| limiter_pm_heavy (project) | at least 45 deg | 77.3 deg | 77.1 deg (ff_hot) | fit |
+| limiter_pm_light (project) | at least 45 deg | 57.3 deg | 57.3 deg (tt) | fit |
 | trim_lvs (project) | 0 errors | 0 | no corners | logic |
+| limiter_novref_vrect (project, VREF held at 0 V) | at most 1.32 V | 1.141 V | 1.220 V (ff_hot) | extracted |
+| limiter_novref_stress (project, same runs) | at most 1.32 V | 0.845 V | 0.908 V (ss_cold) | extracted |
+| limiter_ramp_vrect (project, VREF ramped over 10 us) | at most 1.32 V | 1.141 V | 1.219 V (ff_hot) | extracted |
+| limiter_ramp_stress (project, same runs) | at most 1.32 V | 0.845 V | 0.909 V (ss_cold) | extracted |
+| limiter_stack_clamp (project, VREF at 0 V) | at most 1.32 V | 1.127 V | 1.191 V (ff_hot) | fit |
+| limiter_stack_clamp_mc (project) | at most 1.32 V | | 1.089 to 1.192 V (three corners, 30 samples each) | fit |
+| limiter_stack_idle (project, VREF valid, VRECT 1.1 V) | at most 0.1 uA | 0.6 nA | 31 nA (ff_hot) | fit |
+| limiter_stack_idle_mc (project) | at most 0.1 uA | | 35 nA (ff_hot, 30 samples) | fit |
 
 The planted faults ran in the same CI run, and each was caught. The
 rectifier's merged diode wells were caught by LVS, the Miller capacitor
 sized at the typical corner by pm_light, the pump's flying capacitors sized
-at the typical clock by model_release, and the trim register's reset value
-of 0000 by logic_bench.
+at the typical clock by model_release, the stack's switch driven from the
+wrong phase by limiter_stack_clamp (3.20 to 3.33 V without VREF), and the
+trim register's reset value of 0000 by logic_bench.
 
 Some of these figures need a reading beside them.
 - The model's pump is now a table over VRECT and VSTORE, and model_agree is
@@ -125,19 +135,20 @@ Some of these figures need a reading beside them.
   100 us on 470 pF), which ran from a Thevenin source. The 10 nF charge-up to
   the release is the model's row model_release.
 - The harvest margin is thin. In the chain the pump pulls VRECT well below the
-  clamp, and the storage node gains 6.7 to 9.3 uA net at 2.1 V under the MCU's
+  clamp, and the storage node gains 6.6 to 9.3 uA net at 2.1 V under the MCU's
   10 uA ([Harvest at the reset threshold](doc/attempts/harvest.rst)).
 - The stretch rows hold the rail at -6 dBm over the 4 us run, but the storage
   node falls there by 0.7 to 1.2 mV, so the rail would not hold for long.
   Stretch rows gate nothing.
-- signoff notes that the loop, por, frontend, startup, store, osc and
-  pump_load benches reached an operating point only through ngspice's
+- signoff notes that the loop, por, frontend, startup, store, osc,
+  pump_load, limiter_loop and limiter_stack benches reached an operating point only through ngspice's
   transient operating point. The loop, por, frontend, startup and store
   benches check that they landed on the state they expect and void the run
   otherwise, and osc voids a run that does not start from an empty core.
+  limiter_stack holds its start for 20 us before it reads a figure.
   pump_load does not check its starting state yet.
 
-## This revision: the protections under real conditions
+## The revision before: the protections under real conditions
 
 The reset, the LDO's slew boost and the limiter were tried under the
 conditions that the product meets (a VREF that ramps in, device mismatch,
@@ -284,7 +295,7 @@ last revisions. The after figures come from `signoff sim` of each bench at
 three corners in a scratch clone of the change (run folders build/t30_*,
 build/fe18 and build/rect18).
 
-## The revision before: fewer devices in the whole-core runs
+## Earlier: fewer devices in the whole-core runs
 
 Every whole-core run simulated 279 MOS, of which 96 were the extracted
 rectifier's diode fingers and 68 the LDO's trim tree and its inverters. It
