@@ -1,9 +1,12 @@
 * startup: bias, LDO and reset comparator from a storage ramp starting at 0 V
 
 * storage ramp at 35 mV/us onto the 10 nF storage capacitor
-* This is the fastest the pump can charge the node. It delivers 292 uA into
-* 1.8 V and 273 uA into 2.0 V at ff_hot, about 350 uA near 1.2 V where the
-* rail comes into regulation, and its ring stops near 3.24 V open-circuit.
+* A test ramp, about ten times the chain's own charge of 10 nF at -3 dBm,
+* where the rectifier limits the pump. The ring and pump on a stiff 1.1 V
+* supply deliver 292 uA into 1.8 V and 273 uA into 2.0 V at ff_hot, about
+* 350 uA near 1.2 V where the rail comes into regulation, and the ring stops
+* near 3.24 V open-circuit. The ramp does not give the highest rail at the
+* chain's own, slower rate or on a return after a brown-out.
 .param ramp_rate=35k
 VSTORE_SRC store_src 0 pwl(0 0 {vdd/ramp_rate} {vdd})
 RSTORE store_src VSTORE 5

@@ -223,10 +223,17 @@ ff_hot, 0.56 V at ss_cold), and a bias current into a 2.4 pF capacitor then
 opens the release path after about 80 us at tt (37 us at ff_hot, 153 us at
 ss_cold). A VREF that falls back below the detector starts the delay again.
 With VREF stepped in, or ramped from 0 to 0.6 V over 10 or 100 us while the
-storage node is already at 1.2, 1.5 or 1.8 V, the reset releases at the
-normal rising trip point at every corner (rows reset_rise_late_vref and
+storage node is held at 1.2, 1.5 or 1.8 V, the reset releases at the normal
+rising trip point at every corner (rows reset_rise_late_vref and
 reset_hold_late_vref, and reset_rise_late_vref_mc with 30 mismatch samples at
-tt and ff_hot).
+tt and ff_hot). A node that goes on charging while VREF comes in is released
+only once VREF has been valid for the delay. It can then pass the rising trip
+point first and be released above it. With a 100 us ramp from 1.8 V at
+ss_cold, VREF passes the detector 93 us into the ramp and the delay adds
+153 us, so a node charging at the chain's own rate is released above the trip
+point's 80 mV window (2.167 V in a schematic run of the bias, LDO and reset
+comparator with 300 pF on the rail, the MCU in reset at 2 uA and the node
+rising at about 1.5 mV/us, outside the project's testbenches).
 
 The slowest VREF rise that the macro accepts is 120 us from 0 to 0.6 V. It
 is set at ff_hot, where the detector is lowest and the delay shortest. There,

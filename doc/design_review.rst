@@ -148,9 +148,9 @@ figures are in the README's results table, from the run named there.
      - superseded by R18: the charge bench and its Thevenin source are gone,
        and the first power-up runs on the real front end in the osc bench
    * - R12
-     - A storage ramp as fast as the pump can charge 10 nF drove the rail to
-       1.78 V at ss, -20 C and 3.3 V storage, above the thin-oxide core's
-       1.32 V.
+     - A storage ramp of 35 mV/us, a test ramp about ten times the chain's
+       own charge of 10 nF at -3 dBm, drove the rail to 1.78 V at ss, -20 C
+       and 3.3 V storage, above the thin-oxide core's 1.32 V.
      - serious
      - A slew boost in the LDO compares a copy of the OTA's feedback-branch
        current with part of its tail and, once the rail is about 60 mV high,
@@ -336,8 +336,8 @@ and the run that covers it. Figures are from the runs named in the README
        wait 37 us (ff_hot) to 153 us (ss_cold) after VREF is valid, and a
        VREF that falls back starts the delay again. Four MOS added.
      - por_vref rows reset_rise_late_vref and reset_hold_late_vref with
-       VREF stepped and ramped over 10 and 100 us, node at 1.2, 1.5 and
-       1.8 V, every corner; reset_rise_late_vref_mc (30 samples at tt and
+       VREF stepped and ramped over 10 and 100 us, node held at 1.2, 1.5
+       and 1.8 V, every corner; reset_rise_late_vref_mc (30 samples at tt and
        ff_hot, 100 us ramp, 1.8 V); the slowest accepted rise in the
        datasheet (VREF); failure note Reset released by a ramped reference
    * - M1
@@ -428,3 +428,10 @@ and the run that covers it. Figures are from the runs named in the README
        and limiter_stack_idle(_mc), with the planted fault
        stack_switch_wrong_phase; ``make limiter-vref``, ``make
        limiter-novref`` (outside CI, figures in the README)
+   * - R30
+     - The datasheet gave the normal release for a late VREF, but its rows
+       hold the node. A node charging on at ss_cold was released at
+       2.167 V.
+     - minor
+     - Datasheet narrowed. The delay stays, because a late release is safe.
+     - datasheet (VREF)

@@ -32,7 +32,8 @@ XCWF fb VSS cparasitic c=10f
 
 * slew boost
 * The tail current slews the Miller capacitor at about 5 mV/us at ss_cold,
-* but the pump can lift VSTORE at 35 mV/us, and the rail would then follow.
+* but the pump on a stiff supply can lift VSTORE at 35 mV/us, and the rail
+* would then follow.
 * We scale the boost with the storage edge rather than switching it on a
 * current ratio. Each sense capacitor passes its charging current through a
 * diode only while VSTORE rises, so on a steady node and on a load step the

@@ -85,11 +85,11 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | charge_hold_follow (project, replaces charge_reset_hold) | at most 0.1 V | 4.5 mV | 9.1 mV (ss_cold) | sch + rect |
 | startup_rail_peak (project) | at most 1.32 V | 1.239 V | 1.242 V (ff_hot) | sch |
 | startup_rail_peak_cold_full (project) | at most 1.32 V | | 1.236 V (ss_cold, 3.3 V) | sch |
-| reset_rise_late_vref (project, VREF stepped and ramped over 10 and 100 us) | 1.92 to 2.08 V | 2.012 V | 2.005 to 2.018 V | sch |
+| reset_rise_late_vref (project, node held, VREF stepped and ramped over 10 and 100 us) | 1.92 to 2.08 V | 2.012 V | 2.005 to 2.018 V | sch |
 | reset_hold_late_vref (project, same points) | at most 0.3 V | 0.25 mV | 0.35 mV | sch |
 | ota_pair_vds (project) | at least 0.1 V | 0.216 V | 0.136 V (ss_cold) | sch |
 | release_dip (project) | at most 150 mV | 0 mV | 0 mV | sch |
-| reset_rise_late_vref_mc (project, 100 us ramp at 1.8 V) | 1.92 to 2.08 V | | 1.983 to 2.029 V (tt and ff_hot, 30 samples each) | sch |
+| reset_rise_late_vref_mc (project, 100 us ramp, node held at 1.8 V) | 1.92 to 2.08 V | | 1.983 to 2.029 V (tt and ff_hot, 30 samples each) | sch |
 | release_dip_mc (project) | at most 150 mV | | 0 mV (tt, 30 samples) | sch |
 | startup_rail_peak_cold_full_mc (project) | at most 1.32 V | | 1.222 to 1.249 V (ss_cold, 3.3 V, 30 samples) | sch |
 | limiter_pm_heavy (project) | at least 45 deg | 77.3 deg | 77.1 deg (ff_hot) | fit |
@@ -164,14 +164,14 @@ passed about 0.45 V, so a VREF ramped in over 100 us released it at 1.55 to
 current into a 2.4 pF MIM capacitor, which holds the release path and the
 hysteresis switch (failure note Reset released by a ramped reference, four
 MOS added). The late-VREF testbench now runs VREF stepped and ramped over 10
-and 100 us with the node at 1.2, 1.5 and 1.8 V at every corner.
+and 100 us with the node held at 1.2, 1.5 and 1.8 V at every corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | detector threshold (slow ramp) | 0.47 to 0.49 V | 0.56 to 0.58 V | 0.38 to 0.40 V |
 | delay after VREF is valid | 80 us | 153 us | 37 us |
 | release, all nine VREF points | 2.012 V | 2.018 V | 2.005 V |
-| release, 100 us ramp at 1.8 V, 30 samples (CI run) | 1.988 to 2.029 V | | 1.983 to 2.021 V |
+| release, 100 us ramp, node held at 1.8 V, 30 samples (CI run) | 1.988 to 2.029 V | | 1.983 to 2.021 V |
 
 The slowest VREF rise that the reset accepts is 120 us from 0 to 0.6 V
 (`make vref-slowest`: at ff_hot 30 samples release at 1.978 to 2.016 V over
