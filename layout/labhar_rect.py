@@ -734,9 +734,10 @@ def draw_limiter(canvas, shapes, x0, y0, bus, reservoir_boxes):
     ptap(canvas, source_tap)
     canvas.box(METAL1, pads["s"].x0, source_tap.y0, pads["s"].x1, pads["s"].y1)
     edge = reservoir_boxes[-1].x1
-    ground = Box(edge + 1.0, source_tap.y0 - 2.6, pads["s"].x1, source_tap.y0 - 0.2)
+    # The ground bar meets the tap's Metal1 along its whole width: both are wider
+    # than 0.3 um, so a slot between them would need the 0.22 um of M1.e.
+    ground = Box(edge + 1.0, source_tap.y0 - 2.6, pads["s"].x1, source_tap.y0)
     canvas.rect(METAL1, ground)
-    canvas.box(METAL1, ground.x1 - 2.4, ground.y0, ground.x1, source_tap.y1)
     canvas.stack(Box(edge + 1.0, ground.y0, edge + 3.4, ground.y1), 0, 4)
     canvas.box(METAL5, edge, ground.y0, edge + 3.4, ground.y1)
 
