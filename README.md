@@ -38,7 +38,7 @@ trim register in `rtl/` through Icarus and the kit's OpenROAD flow
 ## Results
 
 The figures below come from the whole `.ci/run` on a clean clone of revision
-adaa4fa (8 cores, empty HOME, `signoff run` on both configurations), which
+2c24a6d (8 cores, empty HOME, `signoff run` on both configurations), which
 ended SIGNOFF PASS on both. Later commits change documents only. The datasheet's
 [characteristics table](doc/datasheet.rst) gives every row at every corner
 from the same run. The worst corner is given, with the typical figure beside
@@ -78,7 +78,7 @@ sch + rect, and "logic" the trim register's RTL, routed netlist and flow.
 | flow_violations | 0 | 0 | no corners | logic |
 | regulate_m6dbm (stretch) | at most 3 % | 0.07 % | 0.15 % (ss_cold) | sch + rect |
 | regulate_m6dbm_storage (stretch) | at least 0 mV | -0.70 mV | -1.22 mV (ss_cold), missed | sch + rect |
-| store_past_reset (project, 2.1 V) | at least 5 uA | 9.27 uA | 6.64 uA (ff_hot) | sch + rect |
+| store_past_reset (project, 2.1 V) | at least 5 uA | 9.26 uA | 6.64 uA (ff_hot) | sch + rect |
 | pump_iout (project, 1.8 V, real front end) | at least 13.5 uA | 21.6 uA | 19.5 uA (ss_cold) | sch + rect |
 | model_release (project, 10 nF) | at most 4160 us | 981 us | 1130 us (ss_cold) | model |
 | charge_from_zero (project, VSTORE less VRECT) | at least 0 V | 0.177 V | 0.162 V (ss_cold) | sch + rect |
@@ -459,7 +459,22 @@ What moved, and why:
 ## Simulation time
 
 `.ci/run` on a clean clone of revision feb29b6, with an empty HOME and
-CI=true (later commits change documents only):
+CI=true. Later revisions add the limiter stack and its rows (from revision
+53e17a6) and change the rectifier's layout (revision 2c24a6d), so the tables
+of this section are not a run of the present circuits. The whole `.ci/run`
+on 8 cores, each on a clean clone with an empty HOME:
+
+| Revision | Wall time | User CPU | 2 cores, emulated |
+|---|---|---|---|
+| adaa4fa | 28.3 minutes | 178.9 CPU-minutes | 92.8 minutes, 174.3 CPU-minutes |
+| 05d5aed | 51.6 minutes | 327.8 CPU-minutes | not run |
+| 2c24a6d | 88.1 minutes | 561.6 CPU-minutes | not run |
+
+The three run the same benches, and the last two miss the aim of 30
+minutes. The CPU time of the same work rose with the host's speed: a plain
+Python loop of 30 million additions took 4.3 s on the day of 05d5aed's run
+and 8.6 s on the day of 2c24a6d's. No run on a host as fast as adaa4fa's
+has been made since. The feb29b6 run:
 
 | Machine | Wall time | User CPU (`time bash .ci/run`) | Aim |
 |---|---|---|---|
